@@ -1,0 +1,106 @@
+* Gm-C integrator: degenerated NMOS pair, CMFB-driven PMOS loads, Rz + C per side
+
+.subckt integrator inp inn outp outn vcm ib rst rztrim1 rztrim0 gmos5 gmos4 gmos3 gmos2 gmos1 gmos0 vdd vss
+
+* bias from ib
+XMB0 ib ib vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA diode, 1 um unit fingers in moderate inversion
+XMB1 nbp ib vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA into the fixed-load diode
+XMB3 cs1 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
+XMB4 cs2 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
+XMB5 sx ib vss vss sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 1 uA, sets the negative conductance and so A0
+
+* input pair, split tails, degeneration
+XM1 outn inp s1 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ long for low gds, source near 0.4 V
+XM2 outp inn s2 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ matches XM1
+XRD s1 s2 vss rppd w=1u l=38.8u b=0 m=1 $ about 10 kOhm, sets Gm with 2/gm
+XMT1 s1 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 35 uA tail, full-scale swing is 12.6 uA
+XMT2 s2 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ matches XMT1
+
+* cross-coupled pair
+* Its -gm cancels most of the output conductance, so A0 reaches over 100 at typical.
+* Both it and the PMOS output conductance fall with temperature, so they track in part.
+XMX1 outp outn sx vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, so gm follows the tail current
+XMX2 outn outp sx vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMX1
+
+* fixed PMOS loads
+XMPB nbp nbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 5 uA diode, 4 um unit fingers
+XMPF1 outn nbp vdd vdd sg13_lv_pmos w=40u l=4u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 25 uA, long for low gds
+XMPF2 outp nbp vdd vdd sg13_lv_pmos w=40u l=4u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches XMPF1
+
+* CMFB loads
+XMPC1 outn cmgl vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 uA, the rest of the tail, range 0 to 20 uA
+XMPC2 outp cmgl vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMPC1
+
+* CMFB sense pairs at MOS gates
+XMS1 cmr outp cs1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, u swings only about 60 mV
+XMS2 cmg vcm cs1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMS1
+XMS3 cmr outn cs2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMS1
+XMS4 cmg vcm cs2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMS1
+
+* CMFB diode
+XMPD cmg cmg vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA at balance, a quarter of a CMFB load
+XMPE cmr cmr vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMPD, equal drain voltages in the sense pairs
+* The gate line resistor splits the diode from the load gates, where the cmfb testbench injects.
+XRG cmg cmgl vss rppd w=1u l=4u b=0 m=1 $ about 1.1 kOhm, far below the gate impedance
+
+* CMFB compensation
+XCC1 outp cmgl cap_cmim w=6u l=6u $ 54 fF
+XCC2 outn cmgl cap_cmim w=6u l=6u $ matches XCC1
+
+* reset switch
+XMR1 outp rst outn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak at 0.8 V, the PMOS carries the reset
+XMR2 outp rstb outn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ carries the reset at 0.8 V
+XMR3 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
+XMR4 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+
+* integrating capacitors with Rz to vss
+* Rz is placed below C, so the trim switches work near 0 V with full gate drive.
+* An on switch leaves Ron (about 30 Ohm) across its segment, so the segments are drawn
+* longer than their steps (145 and 267 Ohm for 120 and 240 Ohm) and the base is shortened.
+* Rz is then 380, 500, 610 and 735 Ohm for codes 0 to 3 at typical.
+XCP outp tp cap_cmim w=25.8u l=25.8u $ 1 pF
+XRP0 tp ap vss rppd w=2u l=2.27u b=0 m=1 $ base, 328 Ohm
+XRP1 ap bp vss rppd w=2u l=0.86u b=0 m=1 $ 145 Ohm segment, step 120 Ohm
+XRP2 bp vss vss rppd w=2u l=1.8u b=0 m=1 $ 267 Ohm segment, step 240 Ohm
+XMP1 ap rz0b bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 120 Ohm step
+XMP2 bp rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 240 Ohm step
+XCN outn tn cap_cmim w=25.8u l=25.8u $ 1 pF
+XRN0 tn an vss rppd w=2u l=2.27u b=0 m=1 $ matches XRP0
+XRN1 an bn vss rppd w=2u l=0.86u b=0 m=1 $ matches XRP1
+XRN2 bn vss vss rppd w=2u l=1.8u b=0 m=1 $ matches XRP2
+XMN1 an rz0b bn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP1
+XMN2 bn rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP2
+
+* rztrim inverters
+XMZ0 rz0b rztrim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
+XMZ1 rz0b rztrim0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+XMZ2 rz1b rztrim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
+XMZ3 rz1b rztrim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+
+* Gm offset DAC
+* Unit sinks are long narrow mirrors of the ib diode. The LSB is set by W/L only roughly.
+XMD0 x0 ib vss vss sg13_lv_nmos w=0.15u l=30u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 unit
+XMD1 x1 ib vss vss sg13_lv_nmos w=0.3u l=30u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 units
+XMD2 x2 ib vss vss sg13_lv_nmos w=0.6u l=30u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 units
+XMD3 x3 ib vss vss sg13_lv_nmos w=1.2u l=30u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 units
+XMD4 x4 ib vss vss sg13_lv_nmos w=2.4u l=30u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 16 units
+XMW0 dac gmos0 x0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
+XMW1 dac gmos1 x1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
+XMW2 dac gmos2 x2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
+XMW3 dac gmos3 x3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
+XMW4 dac gmos4 x4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
+XMG1 outn gmos5 dac vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 high sinks from outn, so u rises
+XMG2 outp g5b dac vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 low sinks from outp
+XMG3 g5b gmos5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
+XMG4 g5b gmos5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+
+* wire loads
+CWP outp vss 5f
+CWN outn vss 5f
+CWS1 s1 vss 3f
+CWS2 s2 vss 3f
+CWG cmg vss 3f
+CWL cmgl vss 5f
+CWB nbp vss 3f
+
+.ends integrator

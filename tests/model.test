@@ -1,0 +1,188 @@
+# The real-number model against answers worked out by hand.
+package require tcltest
+namespace import -force ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. measure measure.tcl]
+
+set pi 3.14159265358979323846
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set typical [measure::read_params [file join $cases typical.params]]
+
+# typical point with the loop delay cancelled, no leak to speak of and no token delay
+proc ideal {args} {
+    global typical
+    set parameters [dict merge $typical {a0 1e9 rzc 0.6e-9 token_delay 0 tone {} dc 0}]
+    dict merge $parameters $args
+}
+
+proc signs {tokens} {
+    lsort -unique [lmap token $tokens {lindex $token 1}]
+}
+
+proc mean_interval {tokens} {
+    set times [lmap token $tokens {lindex $token 0}]
+    expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}
+}
+
+# Token count and period at dc
+
+test period-dc {a dc input gives one token every 2 vc / (2 pi f0 v)} -body {
+    set tokens [measure::run_model [ideal dc 0.1]]
+    set period [expr {2.0 * 0.04 / (2.0 * $pi * 10e6 * 0.1)}]
+    # the first crossing is rzc early on half the travel
+    set first [expr {0.04 / (2.0 * $pi * 10e6 * 0.1) - 0.6e-9}]
+    set expected [expr {int(floor((8e-6 - $first) / $period)) + 1}]
+    list [expr {[llength $tokens] == $expected}] [expr {abs([mean_interval $tokens] / $period - 1.0) < 1e-5}] \
+        [expr {abs([lindex $tokens 0 0] - 0.5e-6 - $first) < 2e-12}]
+} -result {1 1 1}
+
+test period-cubic {k3 adds k3 v^3 to the input} -body {
+    set tokens [measure::run_model [ideal dc -0.1 k3 2.0]]
+    set period [expr {2.0 * 0.04 / (2.0 * $pi * 10e6 * 0.1 * (1.0 + 2.0 * 0.01))}]
+    expr {abs([mean_interval $tokens] / $period - 1.0) < 1e-5}
+} -result 1
+
+test period-residual {a residual r adds 2 r to every token period} -body {
+    set tokens [measure::run_model [ideal dc 0.1 rzc 0.4e-9]]
+    set period [expr {2.0 * 0.04 / (2.0 * $pi * 10e6 * 0.1) + 2.0 * 0.2e-9}]
+    expr {abs([mean_interval $tokens] / $period - 1.0) < 1e-5}
+} -result 1
+
+test sign-positive {a positive dc input gives INC tokens only} -body {
+    signs [measure::run_model [ideal dc 0.05]]
+} -result 1
+
+test sign-negative {a negative dc input gives DEC tokens only} -body {
+    signs [measure::run_model [ideal dc -0.05]]
+} -result -1
+
+# The leak holds u at a0 v, so with a0 = 100 the input needs vc / 100 = 0.4 mV to reach the level.
+test leak-silent {0.3 mV at a0 = 100 never reaches the level} -body {
+    llength [measure::run_model [ideal dc 0.3e-3 a0 100]]
+} -result 0
+
+test leak-reaches {0.5 mV at a0 = 100 does} -body {
+    expr {[llength [measure::run_model [ideal dc 0.5e-3 a0 100]]] > 0}
+} -result 1
+
+test release {no token before release, and the first is INC as the integral rises from the peak} -body {
+    set tokens [measure::run_model $typical]
+    list [expr {[lindex $tokens 0 0] > 0.5e-6}] [lindex $tokens 0 1]
+} -result {1 1}
+
+# Full-scale tone
+
+test full-scale-ideal {a full-scale tone with the delay cancelled gives 800 tokens in 8 us} -body {
+    set count [llength [measure::run_model [ideal tone {{0.2 500e3 0}}]]]
+    expr {$count >= 796 && $count <= 804}
+} -result 1
+
+test full-scale-typical {the typical point gives about 800 tokens, a few percent fewer from its residual} -body {
+    set count [llength [measure::run_model $typical]]
+    expr {$count >= 776 && $count <= 800}
+} -result 1
+
+test full-scale-sndr {the typical point stays above the 38 dB row} -body {
+    expr {[measure::sndr_db [measure::run_model $typical] 0.5e-6] > 38.0}
+} -result 1
+
+# Graze: the tone's integral peaks delta above vc. u = (vc + delta) sin(omega t) crosses vc, the chopper
+# turns 0.6 ns later at t_r, and u then follows (vc + delta) (2 sin(omega t_r) - sin(omega t)). Its
+# dip to (vc + delta)(2 sin(omega t_r) - 1) stays inside the hysteresis when delta is 1 mV, so c1
+# never releases and o1 catches u at vco with a token of the opposite sign. With delta = 4 mV, c1
+# releases and fires again at vc.
+proc graze {delta} {
+    global pi
+    set omega [expr {2.0 * $pi * 500e3}]
+    set amplitude [expr {(0.04 + $delta) * $omega / (2.0 * $pi * 10e6)}]
+    ideal rzc 0 release 0 stop 1.5e-6 tone [list [list $amplitude 500e3 [expr {-$pi / 2.0}]]]
+}
+
+proc graze_times {delta level} {
+    global pi
+    set omega [expr {2.0 * $pi * 500e3}]
+    set crossing [expr {asin(0.04 / (0.04 + $delta)) / $omega}]
+    set turn [expr {sin($omega * ($crossing + 0.6e-9))}]
+    set back [expr {($pi - asin(2.0 * $turn - $level / (0.04 + $delta))) / $omega}]
+    list $crossing $back
+}
+
+test graze-overflow {a peak inside the hysteresis: o1 emits the missed token with the opposite sign} -body {
+    set tokens [measure::run_model [graze 1e-3] summary]
+    lassign [graze_times 1e-3 0.055] crossing back
+    list [lindex $tokens 0 1] [lindex $tokens 1 1] \
+        [expr {abs([lindex $tokens 0 0] - $crossing) < 2e-12}] [expr {abs([lindex $tokens 1 0] - $back) < 2e-12}] \
+        [expr {[dict get $summary largest_u] < 0.06}]
+} -result {-1 1 1 1 1}
+
+test graze-release {a peak past the hysteresis: c1 releases and fires again at vc} -body {
+    set tokens [measure::run_model [graze 4e-3]]
+    lassign [graze_times 4e-3 0.04] crossing back
+    list [lindex $tokens 0 1] [lindex $tokens 1 1] \
+        [expr {abs([lindex $tokens 0 0] - $crossing) < 2e-12}] [expr {abs([lindex $tokens 1 0] - $back) < 2e-12}]
+} -result {-1 1 1 1}
+
+# Queued reversals: with a 3 ns loop delay, u reaches -vco 1.2 ns after -vc, before the first reversal.
+# c2 gives INC (sd low), o2 gives DEC (sd now high), and the two reversals land in order, so the
+# integrator is reversed again and runs away with no further token.
+test queue {an event while a reversal is pending} -body {
+    set tokens [measure::run_model [ideal dc 0.2 rzc 0 delay {{1e6 3e-9}}] summary]
+    set slope [expr {2.0 * $pi * 10e6 * 0.2}]
+    list [llength $tokens] [lindex $tokens 0 1] [lindex $tokens 1 1] \
+        [expr {abs([lindex $tokens 0 0] - 0.5e-6 - 0.04 / $slope) < 2e-12}] \
+        [expr {abs([lindex $tokens 1 0] - 0.5e-6 - 0.055 / $slope) < 2e-12}] \
+        [expr {[dict get $summary largest_u] > 1.0}]
+} -result {2 1 -1 1 1 1}
+
+# Loop delay table: interpolated in log(slope) and clamped. At 2 pi f0 0.1 = 6.28e6 V/s, halfway in log
+# between 1e6 and 4e7 V/s is 6.32e6, so a table from 0.4 to 0.8 ns gives very nearly 0.6 ns.
+test delay-table {a two-point table gives the delay halfway in log(slope)} -body {
+    set table [measure::run_model [ideal dc 0.1 rzc 0.5e-9 delay {{4e7 0.8e-9} {1e6 0.4e-9}}]]
+    set flat [measure::run_model [ideal dc 0.1 rzc 0.5e-9 delay {{1e6 0.6e-9}}]]
+    set expected [expr {0.4e-9 + 0.4e-9 * log(2.0 * $pi * 10e6 * 0.1 / 1e6) / log(40.0)}]
+    set period [expr {2.0 * 0.04 / (2.0 * $pi * 10e6 * 0.1) + 2.0 * ($expected - 0.5e-9)}]
+    expr {abs([mean_interval $table] - $period) < 1e-13 && abs([mean_interval $flat] - [mean_interval $table]) > 1e-13}
+} -result 1
+
+test delay-clamped {slopes beyond the table take its end value} -body {
+    set clamped [measure::run_model [ideal dc 0.1 delay {{1e3 0.6e-9} {1e4 0.1e-9}}]]
+    set period [expr {2.0 * 0.04 / (2.0 * $pi * 10e6 * 0.1) + 2.0 * (0.1e-9 - 0.6e-9)}]
+    expr {abs([mean_interval $clamped] - $period) < 1e-13}
+} -result 1
+
+# Noise
+
+test noise-seeded {the noise draw repeats with its seed and changes with another} -body {
+    set first [measure::run_model [ideal dc 0.1 noise_vrms 1e-3 seed 7]]
+    set again [measure::run_model [ideal dc 0.1 noise_vrms 1e-3 seed 7]]
+    set other [measure::run_model [ideal dc 0.1 noise_vrms 1e-3 seed 8]]
+    set quiet [measure::run_model [ideal dc 0.1]]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [expr {$first ne $quiet}]
+} -result {1 1 1}
+
+# Parameter file
+
+test params-unknown {an unknown key stops the model} -body {
+    measure::run_model [ideal dc 0.1 gain 3]
+} -returnCodes error -match glob -result {*unknown key 'gain'*}
+
+test params-missing {a missing key stops the model} -body {
+    measure::run_model [dict remove [ideal dc 0.1] vc]
+} -returnCodes error -match glob -result {*missing key 'vc'*}
+
+test params-number {a value that is not a number stops the model} -body {
+    measure::run_model [ideal dc 0.1 hyst 2mV]
+} -returnCodes error -match glob -result {*hyst: '2mV' is not a number*}
+
+test params-twice {a key given twice stops the model} -setup {
+    set file [file join [file dirname [measure::compile_model]] twice.params]
+    measure::write_params [ideal dc 0.1] $file
+    set channel [open $file a]
+    puts $channel "vc 0.05"
+    close $channel
+} -body {
+    exec vvp -n [measure::compile_model] +params=$file +tokens=$file.tokens
+} -cleanup {
+    file delete $file $file.tokens
+} -returnCodes error -match glob -result {*vc given twice*}
+
+cleanupTests
