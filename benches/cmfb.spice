@@ -1,4 +1,4 @@
-* cmfb: common-mode loop gain of the integrator by double injection at the load gates
+* cmfb: common-mode loop gain of the integrator by double injection at the sense gates
 
 .param vin_cm=0.8 vu_cm=0.8 vc=0.04 vco=0.055
 
@@ -33,30 +33,36 @@ xcmp4 outn outp tho_p tho_n o2 ibc4 vdd 0 comparator
 cwop outp 0 15f
 cwon outn 0 15f
 
-* Injection across the gate line resistor xint.XRG: the source in parallel with it is a series
-* voltage injection between the diode (xint.cmg) and the load gates (xint.cmgl), and the dc
-* path stays closed because the source is 0 V at dc.
-vinj xint.cmgl xint.cmg dc 0 ac 0
-iinj 0 xint.cmgl dc 0 ac 0
+* Common-mode injection in series with both sense gates. Each source sits across a gate
+* resistor (xint.XRSP, xint.XRSN) and is 0 V at dc, so the loop stays closed, and both the
+* fast and the slow CMFB path pass through this point.
+vinjp xint.sp outp dc 0 ac 0
+vinjn xint.sn outn dc 0 ac 0
+iinjp 0 xint.sp dc 0 ac 0
+iinjn 0 xint.sn dc 0 ac 0
 
 .control
 set num_threads=1
-save v(xint.cmg) v(xint.cmgl) i(vinj) v(outp) v(outn)
+save v(outp) v(outn) v(xint.sp) v(xint.sn) i(vinjp) i(vinjn)
 
 op
 let ucm = (v(outp)+v(outn))/2
 echo "vout_cm = $&ucm"
 
 * voltage injection
-alter vinj acmag=1
+alter vinjp acmag=1
+alter vinjn acmag=1
 ac dec 40 1k 10g
-let tv = -v(xint.cmg)/v(xint.cmgl)
+let tv = -(v(outp)+v(outn))/(v(xint.sp)+v(xint.sn))
 
 * current injection
-alter vinj acmag=0
-alter iinj acmag=1
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
 ac dec 40 1k 10g
-let ti = i(vinj)/(1-i(vinj))
+let iv = (i(vinjp)+i(vinjn))/2
+let ti = iv/(1-iv)
 let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
 let tmag = mag(t)
 let tdc = tmag[0]

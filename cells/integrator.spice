@@ -7,45 +7,67 @@ XMB0 ib ib vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMB1 nbp ib vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA into the fixed-load diode
 XMB3 cs1 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
 XMB4 cs2 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
-XMB5 sx ib vss vss sg13_lv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 1 uA, sets the negative conductance and so A0
+
+* cross-coupled tail, a fixed fraction of the fixed-load current
+XMPX nx nbp vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of XMPF1, 1.25 uA
+XMNX nx nx vss vss sg13_lv_nmos w=8u l=4u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 unit fingers
+XMB5 sx nx vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit finger, about 0.2 uA
 
 * input pair, split tails, degeneration
-XM1 outn inp s1 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ long for low gds, source near 0.4 V
-XM2 outp inn s2 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ matches XM1
+XM1 d1 inp s1 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ long, source near 0.4 V
+XM2 d2 inn s2 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ matches XM1
 XRD s1 s2 vss rppd w=1u l=38.8u b=0 m=1 $ about 10 kOhm, sets Gm with 2/gm
 XMT1 s1 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 35 uA tail, full-scale swing is 12.6 uA
 XMT2 s2 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ matches XMT1
 
+* self-cascode on the input pair
+* The wide upper device runs in weak inversion with a lower Vgs than XM1, so XM1 sits at
+* the edge of triode and the pair adds far less output conductance.
+XMC1 outn inp d1 vss sg13_lv_nmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ weak inversion, Vds near its own Vgs
+XMC2 outp inn d2 vss sg13_lv_nmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ matches XMC1
+
 * cross-coupled pair
-* Its -gm cancels most of the output conductance, so A0 reaches over 100 at typical.
-* Both it and the PMOS output conductance fall with temperature, so they track in part.
+* Its -gm cancels most of the output conductance. The cancellation is highest at fast_hot,
+* where the PMOS loads have the most Vds, and the tail is sized so that 10% more tail
+* current there still leaves a positive conductance.
 XMX1 outp outn sx vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, so gm follows the tail current
 XMX2 outn outp sx vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMX1
 
 * fixed PMOS loads
-XMPB nbp nbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 5 uA diode, 4 um unit fingers
-XMPF1 outn nbp vdd vdd sg13_lv_pmos w=40u l=4u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 25 uA, long for low gds
-XMPF2 outp nbp vdd vdd sg13_lv_pmos w=40u l=4u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches XMPF1
+XMPB nbp nbp vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ diode for XMB1 and XMNI, 4 um unit fingers
+XMPF1 outn nbp vdd vdd sg13_lv_pmos w=80u l=8u ng=20 as=27.2p ad=27.2p ps=160.68u pd=160.68u $ 27.5 uA, long for low gds
+XMPF2 outp nbp vdd vdd sg13_lv_pmos w=80u l=8u ng=20 as=27.2p ad=27.2p ps=160.68u pd=160.68u $ matches XMPF1
 
 * CMFB loads
-XMPC1 outn cmgl vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 uA, the rest of the tail, range 0 to 20 uA
-XMPC2 outp cmgl vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMPC1
+XMPC1 outn cmg vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 7.5 uA, the rest of the tail
+XMPC2 outp cmg vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches XMPC1
 
 * CMFB sense pairs at MOS gates
-XMS1 cmr outp cs1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, u swings only about 60 mV
-XMS2 cmg vcm cs1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMS1
-XMS3 cmr outn cs2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMS1
-XMS4 cmg vcm cs2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMS1
+XRSP outp sp vss rppd w=1u l=4u b=0 m=1 $ about 1.1 kOhm, lets the cmfb testbench inject
+XRSN outn sn vss rppd w=1u l=4u b=0 m=1 $ matches XRSP
+XMS1 cmr sp cs1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ moderate inversion keeps cs1 low, headroom at slow_cold
+XMS2 cmg vcm cs1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMS1
+XMS3 cmr sn cs2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMS1
+XMS4 cmg vcm cs2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMS1
 
-* CMFB diode
-XMPD cmg cmg vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA at balance, a quarter of a CMFB load
-XMPE cmr cmr vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMPD, equal drain voltages in the sense pairs
-* The gate line resistor splits the diode from the load gates, where the cmfb testbench injects.
-XRG cmg cmgl vss rppd w=1u l=4u b=0 m=1 $ about 1.1 kOhm, far below the gate impedance
+* CMFB fast path, diode at the load gates
+XMPD cmg cmg vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA at balance, a third of a CMFB load
+XMPE cmr cmr vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMPD
+
+* CMFB slow path
+* It integrates the difference of the two sense currents on cmi and steers the fixed loads
+* through XMNI, so the output common mode settles on vcm whatever the fast path's gain.
+XMPO cmi cmg vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 0.4 uA
+XMPV cmn cmr vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMPO
+XMNN cmn cmn vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ diode
+XMNO cmi cmn vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMNN
+XMNI nbp cmi vss vss sg13_lv_nmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 0.4 uA at the current density of XMNN, so XMNO sees XMNN's Vds
 
 * CMFB compensation
-XCC1 outp cmgl cap_cmim w=6u l=6u $ 54 fF
-XCC2 outn cmgl cap_cmim w=6u l=6u $ matches XCC1
+* XCI keeps the slow path's phase dip near 250 kHz, far below the fast loop's crossover.
+* Without it the slow path, with the pole at nbp, takes over near the crossover and the
+* phase margin goes below 35 deg at every corner.
+XCI cmi vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * reset switch
 XMR1 outp rst outn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak at 0.8 V, the PMOS carries the reset
@@ -100,7 +122,11 @@ CWN outn vss 5f
 CWS1 s1 vss 3f
 CWS2 s2 vss 3f
 CWG cmg vss 3f
-CWL cmgl vss 5f
+CWR cmr vss 2f
+CWI cmi vss 2f
+CWM cmn vss 2f
+CWD1 d1 vss 2f
+CWD2 d2 vss 2f
 CWB nbp vss 3f
 
 .ends integrator

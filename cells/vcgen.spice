@@ -1,194 +1,48 @@
-* Threshold and common-mode reference from iref
+* vcgen: thresholds and common-mode reference from iref
+
 .subckt vcgen iref th_p th_n tho_p tho_n vcm vctrim2 vctrim1 vctrim0 vdd vss
 
-* iref mirror into the ladder, 1:1
-XMNR iref iref vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNM pd iref vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPD pd pd vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMPL top pd vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* iref in, mirrored up to the PMOS side
+* Units are 0.5u/4u, long against DIBL, and 47 of them carry iref, so the trim steps are whole units (35 + 4 code).
+XMNR iref iref vss vss sg13_lv_nmos w=0.5u l=4u m=47 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; iref diode, weak inversion keeps headroom
+XMNM pd   iref vss vss sg13_lv_nmos w=0.5u l=4u m=47 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD pd   pd   vdd vdd sg13_lv_pmos w=0.5u l=4u m=47 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ladder, one unit is 1.667 mV at 10 uA; the base segment sets 30 mV per side at code 0
-XRpB vcm p18 vss rppd w=2u l=21.85u b=0 m=1
-XRp20_0 p18 p18_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp20_1 p18_0 p20 vss rppd w=2u l=0.96u b=0 m=1
-XRp22_0 p20 p20_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp22_1 p20_0 p22 vss rppd w=2u l=0.96u b=0 m=1
-XRp24_0 p22 p22_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp24_1 p22_0 p24 vss rppd w=2u l=0.96u b=0 m=1
-XRp26_0 p24 p24_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp26_1 p24_0 p26 vss rppd w=2u l=0.96u b=0 m=1
-XRp27_0 p26 p27 vss rppd w=2u l=0.96u b=0 m=1
-XRp28_0 p27 p28 vss rppd w=2u l=0.96u b=0 m=1
-XRp29_0 p28 p29 vss rppd w=2u l=0.96u b=0 m=1
-XRp30_0 p29 p30 vss rppd w=2u l=0.96u b=0 m=1
-XRp31_0 p30 p31 vss rppd w=2u l=0.96u b=0 m=1
-XRp32_0 p31 p32 vss rppd w=2u l=0.96u b=0 m=1
-XRp33_0 p32 p33 vss rppd w=2u l=0.96u b=0 m=1
-XRp35_0 p33 p33_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp35_1 p33_0 p35 vss rppd w=2u l=0.96u b=0 m=1
-XRp37_0 p35 p35_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp37_1 p35_0 p37 vss rppd w=2u l=0.96u b=0 m=1
-XRp39_0 p37 p37_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp39_1 p37_0 p39 vss rppd w=2u l=0.96u b=0 m=1
-XRp41_0 p39 p39_0 vss rppd w=2u l=0.96u b=0 m=1
-XRp41_1 p39_0 top vss rppd w=2u l=0.96u b=0 m=1
-XRnB vcm n18 vss rppd w=2u l=21.85u b=0 m=1
-XRn20_0 n18 n18_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn20_1 n18_0 n20 vss rppd w=2u l=0.96u b=0 m=1
-XRn22_0 n20 n20_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn22_1 n20_0 n22 vss rppd w=2u l=0.96u b=0 m=1
-XRn24_0 n22 n22_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn24_1 n22_0 n24 vss rppd w=2u l=0.96u b=0 m=1
-XRn26_0 n24 n24_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn26_1 n24_0 n26 vss rppd w=2u l=0.96u b=0 m=1
-XRn27_0 n26 n27 vss rppd w=2u l=0.96u b=0 m=1
-XRn28_0 n27 n28 vss rppd w=2u l=0.96u b=0 m=1
-XRn29_0 n28 n29 vss rppd w=2u l=0.96u b=0 m=1
-XRn30_0 n29 n30 vss rppd w=2u l=0.96u b=0 m=1
-XRn31_0 n30 n31 vss rppd w=2u l=0.96u b=0 m=1
-XRn32_0 n31 n32 vss rppd w=2u l=0.96u b=0 m=1
-XRn33_0 n32 n33 vss rppd w=2u l=0.96u b=0 m=1
-XRn35_0 n33 n33_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn35_1 n33_0 n35 vss rppd w=2u l=0.96u b=0 m=1
-XRn37_0 n35 n35_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn37_1 n35_0 n37 vss rppd w=2u l=0.96u b=0 m=1
-XRn39_0 n37 n37_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn39_1 n37_0 n39 vss rppd w=2u l=0.96u b=0 m=1
-XRn41_0 n39 n39_0 vss rppd w=2u l=0.96u b=0 m=1
-XRn41_1 n39_0 bot vss rppd w=2u l=0.96u b=0 m=1
-
-* replica of a comparator input device at its own current density, over the tail headroom
-XMRA bot bot rs vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMRB bot bot rs vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRT rs vss vss rppd w=1u l=125u b=0 m=1
+* ladder current into tho_p, 0.75 to 1.34 times iref by vctrim, the rest steered past the ladder
+XMPB tho_p pd  vdd vdd sg13_lv_pmos w=0.5u l=4u m=35 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.745 iref at code 0
+XMP0 sp0   pd  vdd vdd sg13_lv_pmos w=0.5u l=4u m=4  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1 sp1   pd  vdd vdd sg13_lv_pmos w=0.5u l=4u m=8  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP2 sp2   pd  vdd vdd sg13_lv_pmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSP0 tho_p t0b sp0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series switch, a few mV at 2 uA
+XSP1 tho_p t1b sp1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSP2 tho_p t2b sp2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSQ0 tho_n vctrim0 sp0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; an unused bit's current bypasses the ladder
+XSQ1 tho_n vctrim1 sp1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSQ2 tho_n vctrim2 sp2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trim inverters
-XMIP0 t0n vctrim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN0 t0n vctrim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP1 t1n vctrim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN1 t1n vctrim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIP2 t2n vctrim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN2 t2n vctrim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIP0 t0b vctrim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN0 t0b vctrim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMIP1 t1b vctrim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN1 t1b vctrim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMIP2 t2b vctrim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN2 t2b vctrim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* th_p select
-XSTH_P00LN p18 t0n th_p_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P00LP p18 vctrim0 th_p_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P00HN p20 vctrim0 th_p_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P00HP p20 t0n th_p_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P01LN p22 t0n th_p_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P01LP p22 vctrim0 th_p_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P01HN p24 vctrim0 th_p_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P01HP p24 t0n th_p_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P02LN p26 t0n th_p_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P02LP p26 vctrim0 th_p_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P02HN p28 vctrim0 th_p_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P02HP p28 t0n th_p_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P03LN p30 t0n th_p_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P03LP p30 vctrim0 th_p_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P03HN p32 vctrim0 th_p_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P03HP p32 t0n th_p_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P10LN th_p_0_0 t1n th_p_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P10LP th_p_0_0 vctrim1 th_p_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P10HN th_p_0_1 vctrim1 th_p_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P10HP th_p_0_1 t1n th_p_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P11LN th_p_0_2 t1n th_p_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P11LP th_p_0_2 vctrim1 th_p_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P11HN th_p_0_3 vctrim1 th_p_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P11HP th_p_0_3 t1n th_p_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P20LN th_p_1_0 t2n th_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P20LP th_p_1_0 vctrim2 th_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_P20HN th_p_1_1 vctrim2 th_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_P20HP th_p_1_1 t2n th_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ladder, 40 mV and 15 mV per side at 10 uA, over its own replica
+XRPO tho_p th_p  vss rppd w=2u l=10.2u b=0 m=1 ; 1.5 kOhm, the overflow step
+XRPI th_p  mid   vss rppd w=2u l=27.6u b=0 m=1 ; 4 kOhm, VC
+XRNI mid   th_n  vss rppd w=2u l=27.6u b=0 m=1
+XRNO th_n  tho_n vss rppd w=2u l=10.2u b=0 m=1
+XMLA tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; same replica as vcm's
+XMLB tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XRTL rl vss vss rppd w=1u l=100u b=0 m=1 ; carries all 63 units, sized so the threshold pair sits on vcm at code 3
 
-* th_n select
-XSTH_N00LN n18 t0n th_n_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N00LP n18 vctrim0 th_n_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N00HN n20 vctrim0 th_n_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N00HP n20 t0n th_n_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N01LN n22 t0n th_n_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N01LP n22 vctrim0 th_n_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N01HN n24 vctrim0 th_n_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N01HP n24 t0n th_n_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N02LN n26 t0n th_n_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N02LP n26 vctrim0 th_n_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N02HN n28 vctrim0 th_n_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N02HP n28 t0n th_n_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N03LN n30 t0n th_n_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N03LP n30 vctrim0 th_n_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N03HN n32 vctrim0 th_n_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N03HP n32 t0n th_n_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N10LN th_n_0_0 t1n th_n_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N10LP th_n_0_0 vctrim1 th_n_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N10HN th_n_0_1 vctrim1 th_n_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N10HP th_n_0_1 t1n th_n_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N11LN th_n_0_2 t1n th_n_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N11LP th_n_0_2 vctrim1 th_n_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N11HN th_n_0_3 vctrim1 th_n_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N11HP th_n_0_3 t1n th_n_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N20LN th_n_1_0 t2n th_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N20LP th_n_1_0 vctrim2 th_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTH_N20HN th_n_1_1 vctrim2 th_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTH_N20HP th_n_1_1 t2n th_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* tho_p select
-XSTHO_P00LN p27 t0n tho_p_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P00LP p27 vctrim0 tho_p_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P00HN p29 vctrim0 tho_p_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P00HP p29 t0n tho_p_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P01LN p31 t0n tho_p_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P01LP p31 vctrim0 tho_p_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P01HN p33 vctrim0 tho_p_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P01HP p33 t0n tho_p_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P02LN p35 t0n tho_p_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P02LP p35 vctrim0 tho_p_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P02HN p37 vctrim0 tho_p_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P02HP p37 t0n tho_p_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P03LN p39 t0n tho_p_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P03LP p39 vctrim0 tho_p_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P03HN top vctrim0 tho_p_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P03HP top t0n tho_p_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P10LN tho_p_0_0 t1n tho_p_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P10LP tho_p_0_0 vctrim1 tho_p_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P10HN tho_p_0_1 vctrim1 tho_p_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P10HP tho_p_0_1 t1n tho_p_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P11LN tho_p_0_2 t1n tho_p_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P11LP tho_p_0_2 vctrim1 tho_p_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P11HN tho_p_0_3 vctrim1 tho_p_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P11HP tho_p_0_3 t1n tho_p_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P20LN tho_p_1_0 t2n tho_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P20LP tho_p_1_0 vctrim2 tho_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_P20HN tho_p_1_1 vctrim2 tho_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_P20HP tho_p_1_1 t2n tho_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* tho_n select
-XSTHO_N00LN n27 t0n tho_n_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N00LP n27 vctrim0 tho_n_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N00HN n29 vctrim0 tho_n_0_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N00HP n29 t0n tho_n_0_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N01LN n31 t0n tho_n_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N01LP n31 vctrim0 tho_n_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N01HN n33 vctrim0 tho_n_0_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N01HP n33 t0n tho_n_0_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N02LN n35 t0n tho_n_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N02LP n35 vctrim0 tho_n_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N02HN n37 vctrim0 tho_n_0_2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N02HP n37 t0n tho_n_0_2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N03LN n39 t0n tho_n_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N03LP n39 vctrim0 tho_n_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N03HN bot vctrim0 tho_n_0_3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N03HP bot t0n tho_n_0_3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N10LN tho_n_0_0 t1n tho_n_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N10LP tho_n_0_0 vctrim1 tho_n_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N10HN tho_n_0_1 vctrim1 tho_n_1_0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N10HP tho_n_0_1 t1n tho_n_1_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N11LN tho_n_0_2 t1n tho_n_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N11LP tho_n_0_2 vctrim1 tho_n_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N11HN tho_n_0_3 vctrim1 tho_n_1_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N11HP tho_n_0_3 t1n tho_n_1_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N20LN tho_n_1_0 t2n tho_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N20LP tho_n_1_0 vctrim2 tho_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSTHO_N20HN tho_n_1_1 vctrim2 tho_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTHO_N20HP tho_n_1_1 t2n tho_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* vcm from a replica of a comparator input device and its tail headroom, on a fixed iref
+* The thresholds only need th_p - th_n right, so their common mode may move 15 mV with the code.
+XMPV vcm pd vdd vdd sg13_lv_pmos w=0.5u l=4u m=47 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRA vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; two halves at the pair's current density
+XMRB vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XRT rs vss vss rppd w=1u l=159u b=0 m=1 ; tail headroom as an IR drop, a diode tail would add a whole threshold
 
 * decoupling against comparator kickback
 XCTH_P th_p vss cap_cmim w=18u l=18u
@@ -197,9 +51,4 @@ XCTHO_P tho_p vss cap_cmim w=18u l=18u
 XCTHO_N tho_n vss cap_cmim w=18u l=18u
 XCVCM vcm vss cap_cmim w=18u l=18u
 
-* wire loads
-CWTOP top vss 5f
-CWBOT bot vss 5f
-CWRS rs vss 5f
-CWPD pd vss 5f
 .ends vcgen

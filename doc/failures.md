@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic runs at typical unless the entry says otherwise.
+
+## Toggle and logic
+
+**sd cleared to 1 after reset.** The first flip-flops used a NOR2 of the master node and rst in both latches. That holds the master output low during reset, and the slave passed the low on, so sd came out high once rst fell. Every token after a reset then had the wrong sign in the logic testbench. Fix: the master latch output is a NAND2 with rstb (high during reset) and the slave node is pulled high by a reset PMOS, so both flip-flops leave reset at 0.
+
+**sd loaded the old s.** With a 200 ps event pulse, s changed only 60 ps before the end of the event, and the sd master did not settle in time, so sd stayed at 0 for a whole run. Fix: the edge-detector chains use L = 0.45 um, which gives a 360 ps event and leaves about 150 ps between s settling and sd loading.
+
+**Comparator edge to s took 0.52 ns against a 0.3 ns budget.** The event clock went through the p and n NAND2 gates, a NOR2 and an inverter, and the slave output was a NOR2 with two series PMOS. Fix: the event clock is a NAND4 of the four detector pulses, and the slave output is a plain inverter with a reset pull-up on its input. The edge to s is now 0.41 ns (logic testbench with an ideal 100 ps input edge), still above the budget, which the Rz C zero absorbs. The loop_delay row (3 ns) holds with margin.
+
+## Integrator
+
+**Wide single-finger devices were mis-modelled.** A 48 um PMOS finger gave 5.1 uA against 4.5 uA for 10 um at the same bias, and a 30 um NMOS gave 4.3 times a 10 um one. The kit's PSP model is outside its width range there. Fix: fingers of 10 um or less using ng, and mirrors built from equal unit fingers.
+
+**Mirrors were off by up to 35%.** A 2u/2u NMOS from a 10u/2u diode gave 1.32 uA instead of 2 uA, because of narrow-width threshold shifts in weak inversion at L = 2 um. Fix: 1 um unit fingers at L = 4 um, in moderate inversion.
+
+**The outputs latched to 0.02 V with a 2/3 ratio of fixed load to tail current.** The CMFB could not supply the rest of the tail current, so the other stable state won. Fix: fixed loads set below the tail current by mirror ratio, and CMFB loads sized to cover twice the remainder.
+
+**A0 was about 9 before the cross-coupled pair.** The input pair's drain conductance (15 uS at 0.4 V) dominated, even with degeneration. This is the limit that resistive common-mode sensing and plain loads would have set. Fix: a 30u/3u input pair, common-mode sensing at MOS gates, and a cross-coupled pair that cancels most of the output conductance.
+
+**The first CMFB left a 20 to 45 mV common-mode error** (loop gain about 12). Fix: wider weak-inversion sense pairs, a 4:1 load-to-diode ratio, and a dummy diode so both halves of each sense pair see the same drain voltage.
+
+**The CM loop could not be reached for double injection through the cell's ports.** Fix: a 1.1 kOhm rppd between the CMFB diode and the load gates, which the cmfb testbench bypasses with its voltage source.
+
+**`.param ln=...` failed in ngspice** with "Undefined parameter [l]", because ln is a function name. Fix: the parameter was renamed.
+
+## Model and measurement
+
+**Icarus rejected release, before and after as variable names**, which are SystemVerilog keywords. Fix: release_time, earlier and later.
+
+**A case statement on a string compared wrongly in vvp** (`%cmp/u operand width mismatch`), so valid parameter keys were reported as errors. Fix: if/else chains with ==.
+
+**Icarus reads "\r" in a string literal as a plain r**, so the key rzc lost its first letter. Fix: white space is tested by character code.
+
+**Icarus 13 lacks string casts of bytes, associative arrays and queues as task arguments**, and vvp crashed on a for loop passing an array element as a task output. Fix: module-level queues and unrolled calls.
+
+**The first model took 1 s per 8 us record.** vvp spends about 0.5 us a real statement, and automatic tasks, int loop indices, `**` and `$abs` were slow. Fix: static tasks on the event path, a scan step of 0.5 ns or more that grows only where bounds on the first two derivatives of y show no crossing, and probes either side of a linear estimate before bisection. An 8 us record now takes 0.27 s.
+
+**Event times were biased late** by up to half a scan step (110 ps against a 1e-15 s reference), and dc token intervals came out 0.5 ps long. Fix: the event time is interpolated inside the final 1 ps bracket. The dc interval now matches 2VC/(2 pi f0 v) to about 2e-17 s.
+
+**Tcl's `expr {$sign > 0 ? "+1" : "-1"}` returns 1, not +1**, so written token files failed to read back. Fix: the string is picked with lindex.
+
+## vcgen
+
+**The tap-select vcgen cost a quarter of the encoder's simulation time.** Its first cut picked each of the four thresholds from a 32-tap rppd ladder through an 8:1 tree of transmission gates, 124 MOS devices and 49 resistors that ngspice evaluates at every time step although they never move. Fix: a current DAC instead of a tap selector. The ladder keeps four fixed resistors, and vctrim switches whole mirror units (35 + 4 code of 47) into it, steering unused units past it. The cell now has 24 MOS devices and 6 resistors, and th_p - th_n runs from 59.5 to 106.7 mV in 6.74 mV steps with 79.8 mV at code 3 (hand operating-point run, typical).
+
+**A sink mirror at the bottom of the ladder did not match the source at its top.** With separate PMOS source and NMOS sink mirrors (1u/2u units in weak inversion), DIBL gave 13.2 uA in against 10.1 uA out, and the difference lifted vcm by 60 mV. Fix: 0.5u/4u units, no sink mirror, and the ladder sitting on its own replica, which always carries all 63 units so the threshold common mode moves only 15 mV over the codes.
