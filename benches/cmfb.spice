@@ -1,6 +1,6 @@
 * cmfb: common-mode loop gain of the integrator by double injection at the sense gates
 
-.param vin_cm=0.8 vu_cm=0.8 vc=0.04 vco=0.055
+.param vin_cm=0.8 vu_cm=0.8 vc=0.04 vco=0.1
 
 * supplies and bias currents from the bench
 vdd vdd 0 {vdd}

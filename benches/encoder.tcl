@@ -7,6 +7,13 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
+# Away from typical the trims must first be searched at the corner's process with 27 C and 1.2 V,
+# and that search is not built yet, so those corners stop here as failed runs.
+if {$env(SIGNOFF_PROCESS) ne "tt" || $env(SIGNOFF_TEMP) != 27 || $vdd != 1.2} {
+    puts stderr "encoder: no vctrim and rztrim search for corner $env(SIGNOFF_CORNER) yet"
+    exit 1
+}
+
 set release 0.5e-6
 set record 8e-6
 set stop [expr {$release + $record}]
@@ -16,9 +23,9 @@ set calibration_inputs {0.02 0.1 0.2}
 set calibration_release 0.2e-6
 set calibration_length 1.5e-6
 
-# Rz C at rztrim code 1; the model's comparators see u + rzc du/dt, and its loop delay is rzc plus the
+# Rz C at rztrim code 1 (5.2 kOhm and 0.5 pF); the model's comparators see u + rzc du/dt, and its loop delay is rzc plus the
 # fitted residual, so only the residual has to be right for the token count.
-set rzc 0.5e-9
+set rzc 2.6e-9
 
 # trims at their nominal codes: vctrim 3, rztrim 1, gmos 0
 set trims [dict create vctrim2 0 vctrim1 $vdd vctrim0 $vdd rztrim1 0 rztrim0 $vdd \
@@ -30,11 +37,14 @@ proc write_file {name text} {
     close $channel
 }
 
+# The encoder runs take reltol 1e-3 over the header's 1e-4, which halves the 8.5 us run (about 80
+# minutes at 1e-4). The calibration runs use the same setting, so the fit sees the same integration.
+# reltol 1e-3 alone and 3e-4 stopped on "timestep too small"; the tighter abstol and vntol hold it.
 # The encoder with its bench around it: input through 50 ohm, iref, rst with a 100 ps edge, the trims
 # as static sources, and the delay-line inputs as the load of inc and dec.
 proc encoder_deck {title input_p input_n release analysis} {
     global header netlist root trims
-    set lines [list "* $title" ".include $header" ".include $netlist" \
+    set lines [list "* $title" ".include $header" ".option reltol=1e-3 abstol=1e-11 vntol=1e-5" ".include $netlist" \
         ".include $root/benches/delay_line_input.spice" ".include $root/cells/encoder.spice" \
         "vdd vdd 0 {vdd}" "iref vdd iref 10u" \
         "vinp inp_source 0 $input_p" "vinn inn_source 0 $input_n" \
@@ -90,12 +100,6 @@ set runs [list main gm comparator]
 for {set index 0} {$index < [llength $calibration_inputs]} {incr index} {
     lappend runs cal$index
 }
-set script {status=0; pids=""; for run in "$@"; do ngspice -b $run.sp -o $run.log & pids="$pids $!"; done; for pid in $pids; do wait $pid || status=1; done; exit $status}
-if {[catch {exec bash -c $script runs {*}$runs 2>@1} message]} {
-    puts stderr "ngspice failed: $message"
-    exit 1
-}
-set failed {}
 # ngspice exits 0 even after some errors, so each log is read for the line that closes the run
 proc log_text {run} {
     set channel [open $run.log]
@@ -109,12 +113,31 @@ proc log_value {text name} {
     }
     return $value
 }
-foreach run $runs {
-    set text [log_text $run]
-    if {[regexp -line -nocase {^\s*(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted.*} $text problem]} {
-        puts stderr "$run: $problem"
-        lappend failed $run
+proc simulate {runs} {
+    set script {status=0; pids=""; for run in "$@"; do ngspice -b $run.sp -o $run.log & pids="$pids $!"; done; for pid in $pids; do wait $pid || status=1; done; exit $status}
+    catch {exec bash -c $script runs {*}$runs 2>@1}
+    set failed {}
+    foreach run $runs {
+        set text [log_text $run]
+        if {[regexp -line -nocase {^\s*(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted.*} $text problem]} {
+            puts stderr "$run: $problem"
+            lappend failed $run
+        }
     }
+    return $failed
+}
+
+# A run that stops on "timestep too small" at reltol 1e-3 is run once more at the header's 1e-4.
+set failed [simulate $runs]
+foreach run $failed {
+    set channel [open $run.sp]
+    set deck [read $channel]
+    close $channel
+    write_file $run.sp [string map {".option reltol=1e-3 abstol=1e-11 vntol=1e-5" "* reltol from the header"} $deck]
+}
+if {[llength $failed]} {
+    puts "rerun at reltol 1e-4: $failed"
+    set failed [simulate $failed]
 }
 if {[llength $failed]} {
     puts stderr "failed runs: $failed"

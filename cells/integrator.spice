@@ -14,17 +14,20 @@ XMNX nx nx vss vss sg13_lv_nmos w=8u l=4u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16
 XMB5 sx nx vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit finger, about 0.2 uA
 
 * input pair, split tails, degeneration
-XM1 d1 inp s1 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ long, source near 0.4 V
-XM2 d2 inn s2 vss sg13_lv_nmos w=30u l=3u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ matches XM1
+XM1 d1 inp s1 vss sg13_lv_nmos w=15u l=1.5u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ source near 0.4 V, small enough for a fast reversal
+XM2 d2 inn s2 vss sg13_lv_nmos w=15u l=1.5u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ matches XM1
 XRD s1 s2 vss rppd w=1u l=38.8u b=0 m=1 $ about 10 kOhm, sets Gm with 2/gm
+* The source nodes load XRD with about 0.1 pF, which held the current reversal after a chopper
+* flip to 1.5 ns. A bypass of the same size across XRD cancels that pole.
+XCBY s1 s2 cap_cmim w=8.2u l=8.2u $ 0.1 pF
 XMT1 s1 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 35 uA tail, full-scale swing is 12.6 uA
 XMT2 s2 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ matches XMT1
 
 * self-cascode on the input pair
 * The wide upper device runs in weak inversion with a lower Vgs than XM1, so XM1 sits at
 * the edge of triode and the pair adds far less output conductance.
-XMC1 outn inp d1 vss sg13_lv_nmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ weak inversion, Vds near its own Vgs
-XMC2 outp inn d2 vss sg13_lv_nmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ matches XMC1
+XMC1 outn inp d1 vss sg13_lv_nmos w=30u l=1u ng=3 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ weak inversion, Vds near its own Vgs
+XMC2 outp inn d2 vss sg13_lv_nmos w=30u l=1u ng=3 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ matches XMC1
 
 * cross-coupled pair
 * Its -gm cancels most of the output conductance. The cancellation is highest at fast_hot,
@@ -77,19 +80,20 @@ XMR4 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * integrating capacitors with Rz to vss
 * Rz is placed below C, so the trim switches work near 0 V with full gate drive.
-* An on switch leaves Ron (about 30 Ohm) across its segment, so the segments are drawn
-* longer than their steps (145 and 267 Ohm for 120 and 240 Ohm) and the base is shortened.
-* Rz is then 380, 500, 610 and 735 Ohm for codes 0 to 3 at typical.
-XCP outp tp cap_cmim w=25.8u l=25.8u $ 1 pF
-XRP0 tp ap vss rppd w=2u l=2.27u b=0 m=1 $ base, 328 Ohm
-XRP1 ap bp vss rppd w=2u l=0.86u b=0 m=1 $ 145 Ohm segment, step 120 Ohm
-XRP2 bp vss vss rppd w=2u l=1.8u b=0 m=1 $ 267 Ohm segment, step 240 Ohm
-XMP1 ap rz0b bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 120 Ohm step
-XMP2 bp rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 240 Ohm step
-XCN outn tn cap_cmim w=25.8u l=25.8u $ 1 pF
-XRN0 tn an vss rppd w=2u l=2.27u b=0 m=1 $ matches XRP0
-XRN1 an bn vss rppd w=2u l=0.86u b=0 m=1 $ matches XRP1
-XRN2 bn vss vss rppd w=2u l=1.8u b=0 m=1 $ matches XRP2
+* The four comparators, the loads and the CMFB sense put about 0.5 pF straight on each output, so
+* C is 0.5 pF and the pair still integrates into about 1 pF. Rz C matches the whole loop delay at
+* full-scale slope (about 2.6 ns with the comparator's 1.85 ns). An on switch leaves about 30 Ohm
+* across its segment. Rz is then about 4.6, 5.2, 5.8 and 6.4 kOhm for codes 0 to 3.
+XCP outp tp cap_cmim w=18.25u l=18.25u $ 0.5 pF
+XRP0 tp ap vss rppd w=2u l=34.7u b=0 m=1 $ base, 4.55 kOhm
+XRP1 ap bp vss rppd w=2u l=4.6u b=0 m=1 $ 630 Ohm segment, step 600 Ohm
+XRP2 bp vss vss rppd w=2u l=9.2u b=0 m=1 $ 1.23 kOhm segment, step 1.2 kOhm
+XMP1 ap rz0b bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 600 Ohm step
+XMP2 bp rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 1.2 kOhm step
+XCN outn tn cap_cmim w=18.25u l=18.25u $ 0.5 pF
+XRN0 tn an vss rppd w=2u l=34.7u b=0 m=1 $ matches XRP0
+XRN1 an bn vss rppd w=2u l=4.6u b=0 m=1 $ matches XRP1
+XRN2 bn vss vss rppd w=2u l=9.2u b=0 m=1 $ matches XRP2
 XMN1 an rz0b bn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP1
 XMN2 bn rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP2
 

@@ -28,14 +28,16 @@ XMIN1 t1b vctrim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u
 XMIP2 t2b vctrim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIN2 t2b vctrim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* ladder, 40 mV and 15 mV per side at 10 uA, over its own replica
-XRPO tho_p th_p  vss rppd w=2u l=10.2u b=0 m=1 ; 1.5 kOhm, the overflow step
+* ladder, 40 mV and 60 mV per side at 10 uA, over its own replica
+* The overflow step is 60 mV, not 15 mV, because y overshoots VC by the slope times the whole
+* loop delay before the reversal pulls it back, about 45 mV at full scale.
+XRPO tho_p th_p  vss rppd w=2u l=41.7u b=0 m=1 ; 5.5 kOhm, the overflow step
 XRPI th_p  mid   vss rppd w=2u l=27.6u b=0 m=1 ; 4 kOhm, VC
 XRNI mid   th_n  vss rppd w=2u l=27.6u b=0 m=1
-XRNO th_n  tho_n vss rppd w=2u l=10.2u b=0 m=1
+XRNO th_n  tho_n vss rppd w=2u l=41.7u b=0 m=1
 XMLA tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; same replica as vcm's
 XMLB tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XRTL rl vss vss rppd w=1u l=100u b=0 m=1 ; carries all 63 units, sized so the threshold pair sits on vcm at code 3
+XRTL rl vss vss rppd w=1u l=91u b=0 m=1 ; carries all 63 units, sized so the threshold pair sits on vcm at code 3
 
 * vcm from a replica of a comparator input device and its tail headroom, on a fixed iref
 * The thresholds only need th_p - th_n right, so their common mode may move 15 mV with the code.
@@ -50,5 +52,6 @@ XCTH_N th_n vss cap_cmim w=18u l=18u
 XCTHO_P tho_p vss cap_cmim w=18u l=18u
 XCTHO_N tho_n vss cap_cmim w=18u l=18u
 XCVCM vcm vss cap_cmim w=18u l=18u
+XCIR iref vss cap_cmim w=18u l=18u ; filters the reference line, and keeps the solver off a bare current-fed diode
 
 .ends vcgen

@@ -1,8 +1,9 @@
 Design review of the encoder
 ============================
 
-The plan of the encoder was reviewed before design work by reading and hand calculation, and a
-second set of cases came from a later reading of the plan and the specification. This table keeps
+Before design work the plan of the encoder was read against the specification, with hand
+calculations and small behavioural loop models, and a second set of cases came from a later reading
+of the plan and the specification. No circuit was simulated for either. This table keeps
 each fault found, how serious it is, what was done about it, and the test or run that covers it
 now. Where the run is not built yet, the row says so and the item stands in signoff/pending.
 

@@ -2,11 +2,14 @@
 source [file join [file dirname [info script]] .. measure measure.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set base [measure::read_params [file join $root tests cases typical.params]]
-# an optional second argument sets the hysteresis of every comparator, in volts of u
-if {[llength $argv] > 1} {
-    dict set base hyst [lindex $argv 1]
-    dict set base hyst_o [lindex $argv 1]
+set mode [lindex $argv 0]
+set options [dict merge [dict create -params [file join $root tests cases typical.params]] [lrange $argv 1 end]]
+set base [measure::read_params [dict get $options -params]]
+
+# -hyst sets the hysteresis of every comparator, in volts of u
+if {[dict exists $options -hyst]} {
+    dict set base hyst [dict get $options -hyst]
+    dict set base hyst_o [dict get $options -hyst]
 }
 set release [dict get $base release]
 set stop [dict get $base stop]
@@ -42,7 +45,7 @@ proc row {label result} {
     puts [format "%-12s %9.2f %7d %12d %12.2f" $label $sndr $tokens $error [expr {$largest * 1e3}]]
 }
 
-switch -- [lindex $argv 0] {
+switch -- $mode {
     plateau {
         # f0/VC within +-0.3% of typical in 0.05% steps
         header
@@ -97,7 +100,7 @@ switch -- [lindex $argv 0] {
         row worst [lindex $worst 1]
     }
     default {
-        puts stderr "usage: tclsh model/sweep.tcl plateau|graze|two-tone ?hysteresis?"
+        puts stderr "usage: tclsh model/sweep.tcl plateau|graze|two-tone ?-params FILE? ?-hyst VOLTS?"
         exit 2
     }
 }

@@ -26,6 +26,22 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **`.param ln=...` failed in ngspice** with "Undefined parameter [l]", because ln is a function name. Fix: the parameter was renamed.
 
+**The CMFB needed no compensation, so its planted fault could not be caught.** The first CMFB had 67.8 deg without its capacitors, because its loop gain was only 22 to 58 with the sense pairs in triode at slow_cold, which also left a 5 to 12 mV common-mode error. Fix: moderate-inversion sense devices and a slow integrating path on node cmi, compensated by the 1 pF XCI. The loop gain is now 400 to 590 with 81 to 91 deg, the common-mode error under 2 mV, and without XCI the margin falls to -24, -46 and 31 deg at typical, slow_cold and fast_hot (cmfb testbench on a patched copy). Two earlier tries failed: a mirror-loaded sense stage driving the load gates through an Rs-Cs network reached only 37.6 deg, and a slow path injecting into the CMFB diode formed a local positive-feedback loop that latched the outputs at 1.08 V.
+
+**A0 misses 100 at slow_cold.** The PMOS loads' Vds is vdd - 0.8 V, only 0.28 V at slow_cold, and mirroring cannot make the cross-coupled pair's current track the load conductance. The ratio was chosen so that fast_hot, where the cancellation is strongest, stays positive with 10% more cross-pair current (a 1/7 ratio latched there). A0 was 96, 23 and 118 at the three corners with the first input pair, and 69 at typical with the faster one below (gm testbench). A0 is not a transistor row; it enters the model_dr row, which is open.
+
+**The current reversal after a chopper flip took 1.5 ns.** The 30u/3u input devices and the 60u/1u self-cascode put about 0.1 pF on each source node behind the 10 kOhm degeneration, and the output current crossed zero 1.46 ns after s (hand run, chopper and integrator with the outputs held). With the comparator, the loop delay reached 5 ns against a 6.4 ns TGRAN, and every token carried 4 ns of extra travel. Fix: 15u/1.5u input devices, a 30u/1u self-cascode and a 0.1 pF bypass across the degeneration, which cancels the source-node pole. The reversal now takes 0.37 ns, with Gm 61.7 uS, HD3 -54.5 dBc and A0 69 (gm testbench, typical).
+
+**The integrating capacitor was 0.5 pF too large.** The four comparators, the loads and the CMFB sense put about 0.5 pF straight on each output, and with 1 pF behind Rz the dc calibration gave f0/VC at 0.66 of nominal. Fix: C is 0.5 pF per side, and Rz was raised to keep Rz C.
+
+## Comparator and loop timing
+
+**The first comparator took 4.5 ns.** Its 2u/3u pairs on 10 uA tails and a near-latching hysteresis stage met the offset row (sigma 3.1 to 3.7 mV) but not the speed, and at slow_cold it failed outright (sigma 16 mV, 3 of 30 samples never tripped). A first stage set to latch gave 6 to 8 ns, because the off side's node slewed 0.2 to 0.4 V. At a quarter of the current the overflow comparators had -25 mV of built-in offset, more than their margin, so all four now run at 10 uA.
+
+**The second comparator is at 1.85 ns, against a 0.35 ns budget.** Crossed differential-difference pairs (2 x 10u/0.4u a side, 20 uA tails), a second resistor-loaded stage, a 5T stage with a copy stage that tracks its balance point over corners, and hysteresis from the output steering 0.5 uA into the first loads. Offset sigma is 2.78, 3.36 and 4.73 mV at typical, fast_hot and slow_cold (30 samples each), so the row is missed at slow_cold. Faster variants traded offset: an rppd second stage with plain inverters reached 1.11 ns but gave sigma 5.4 mV at slow_cold and -25 mV of systematic offset at fast_hot. The first stage alone takes 0.3 to 0.45 ns with the 8 um2 a side that the offset needs.
+
+**With a 2.5 ns loop, the plan's Rz C of 0.5 ns and 15 mV overflow margin broke the loop.** At full-scale slope y overshot VC by the slope times the loop delay before the reversal, reached the overflow level and fired the opposite token, and the integrator ran away after the first two tokens (dc calibration runs at 0.1 and 0.2 V). Fix: Rz C is 2.6 ns at the nominal rztrim code, and the overflow comparators sit 60 mV beyond VC per side. Rz C cannot grow much further, because y drops by 2 Rz C times the slope at each reversal, 66 mV at full scale, and must stay above -VC.
+
 ## Model and measurement
 
 **Icarus rejected release, before and after as variable names**, which are SystemVerilog keywords. Fix: release_time, earlier and later.
