@@ -37,9 +37,10 @@ proc write_file {name text} {
     close $channel
 }
 
-# The encoder runs take reltol 1e-3 over the header's 1e-4, which halves the 8.5 us run (about 80
-# minutes at 1e-4). The calibration runs use the same setting, so the fit sees the same integration.
-# reltol 1e-3 alone and 3e-4 stopped on "timestep too small"; the tighter abstol and vntol hold it.
+# The encoder runs take reltol 1e-3 with a looser abstol and vntol over the header's settings, and
+# the calibration runs use the same, so the fit sees the same integration. At the header's reltol
+# 1e-4 the 8.5 us run takes well over an hour, and reltol 1e-3, 3e-4 and 2e-4 with the default
+# abstol and vntol stopped on "timestep too small" within the first 1.5 us.
 # The encoder with its bench around it: input through 50 ohm, iref, rst with a 100 ps edge, the trims
 # as static sources, and the delay-line inputs as the load of inc and dec.
 proc encoder_deck {title input_p input_n release analysis} {
@@ -127,16 +128,17 @@ proc simulate {runs} {
     return $failed
 }
 
-# A run that stops on "timestep too small" at reltol 1e-3 is run once more at the header's 1e-4.
+# A run that stops on "timestep too small" is run once more at a slightly tighter reltol, which
+# takes another path through the steps. reltol 1e-4 itself is no way out: it takes over an hour.
 set failed [simulate $runs]
 foreach run $failed {
     set channel [open $run.sp]
     set deck [read $channel]
     close $channel
-    write_file $run.sp [string map {".option reltol=1e-3 abstol=1e-11 vntol=1e-5" "* reltol from the header"} $deck]
+    write_file $run.sp [string map {"reltol=1e-3 abstol" "reltol=7e-4 abstol"} $deck]
 }
 if {[llength $failed]} {
-    puts "rerun at reltol 1e-4: $failed"
+    puts "rerun at reltol 7e-4: $failed"
     set failed [simulate $failed]
 }
 if {[llength $failed]} {
