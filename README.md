@@ -22,7 +22,41 @@ Continuous Time", PhD thesis, Columbia University, 2017, section 3.3.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet) in ngspice 45 with the kit's models,
+through `signoff sim` and `signoff run` on this tree. The encoder figures come from one run of the
+encoder bench at typical in a CI run; the block figures from `signoff sim BENCH --corner C`.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| tracking: count error | at most 1 token | ENC_COUNT | not run | not run | encoder |
+| token total error | at most 2% | ENC_TOTAL | not run | not run | encoder |
+| SNDR over 2 MHz | at least 36 dB | ENC_SNDR | | | encoder |
+| power, full-scale input | at most 1000 uW | ENC_POWER | | | encoder |
+| model against transistors | at most 3 dB | ENC_GAP | | | encoder |
+| loop delay, comparator edge to chopper flip | at most 3 ns | 0.60 ns | 0.92 ns | 0.44 ns | loop |
+| transconductor HD3 | at most -46 dBc | -54.5 dBc | -55.7 dBc | -53.3 dBc | gm |
+| comparator offset sigma, 30 samples | at most 4 mV | 2.78 mV | 4.73 mV | 3.36 mV | comparator |
+| CMFB phase margin | at least 55 deg | 80.8 deg | 87.6 deg | 77.8 deg | cmfb |
+| bias start-up ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | bias |
+| token logic errors (own row) | 0 | 0 | 0 | 0 | logic |
+| model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
+
+The comparator offset at slow_cold and fast_hot comes from 30-sample runs of the same cell at those
+corners; the locked row draws its samples at typical. The encoder bench stops at slow_cold and
+fast_hot because the trim search away from typical is not built. Everything open is listed in
+signoff/pending.
+
+| Block figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Gm | 61.7 uS | 60.7 uS | 61.8 uS |
+| integrator A0 | 69 | 22 | 67 |
+| integrator supply | 91.6 uA | 89.8 uA | 93.1 uA |
+| comparator delay at full-scale slope | 1.85 ns | 2.07 ns | 1.85 ns |
+| comparator hysteresis | 5.5 mV | 6.1 to 7.9 mV | 6.1 to 7.0 mV |
+| th_p - th_n at vctrim 3, vcm | 79.5 mV, 0.806 V | 79.2 mV, 0.862 V | 77.4 mV, 0.732 V |
+
+The comparator delay at slow_cold and fast_hot and the threshold figures come from hand runs of the
+cells (noted in doc/failures.md).
 
 ## Using it
 

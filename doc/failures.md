@@ -63,3 +63,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **The tap-select vcgen cost a quarter of the encoder's simulation time.** Its first cut picked each of the four thresholds from a 32-tap rppd ladder through an 8:1 tree of transmission gates, 124 MOS devices and 49 resistors that ngspice evaluates at every time step although they never move. Fix: a current DAC instead of a tap selector. The ladder keeps four fixed resistors, and vctrim switches whole mirror units (35 + 4 code of 47) into it, steering unused units past it. The cell now has 24 MOS devices and 6 resistors, and th_p - th_n runs from 59.5 to 106.7 mV in 6.74 mV steps with 79.8 mV at code 3 (hand operating-point run, typical).
 
 **A sink mirror at the bottom of the ladder did not match the source at its top.** With separate PMOS source and NMOS sink mirrors (1u/2u units in weak inversion), DIBL gave 13.2 uA in against 10.1 uA out, and the difference lifted vcm by 60 mV. Fix: 0.5u/4u units, no sink mirror, and the ladder sitting on its own replica, which always carries all 63 units so the threshold common mode moves only 15 mV over the codes.
+
+## Simulation of the whole encoder
+
+**The 8.5 us transistor run is far slower than the plan's 10 minutes.** PSP through OSDI costs about 10 ms an iteration for the encoder's 500 or so devices, and each token takes about 115 time points (edge detectors, flip-flops, shaper and comparator edges). A 1.5 us run with 96 tokens took 625 s at reltol 1e-4 with the first integrator, and over 35 minutes with the present cells. Fix, in part: the encoder bench runs at reltol 1e-3 with abstol 1e-11 and vntol 1e-5 (332 s for the same 1.5 us), and the calibration runs share the setting. The whole run still takes about 50 minutes at typical, so the encoder bench runs at typical only until the trim search exists, and CI runs past its 30 minute aim. The vcgen rewrite above came out of the same search for time.
+
+**Looser tolerances stopped on "timestep too small".** reltol 1e-3, 3e-4 and 2e-4 with the default abstol and vntol, reltol 1e-3 with trapezoidal integration, with maxord 1 and with itl4 = 50 each stopped within the first 1.5 us, at nodes that switch hard (comparator inverters and outputs, the chopper inputs, iref). The setting above also stopped once, in a calibration run at 1.44 us. Fix: a run that stops is run again at reltol 7e-4, which takes another path through the steps. A 0.5 pF cap_cmim on iref, which also filters the reference line, removed the stop at iref.
+
+**reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
