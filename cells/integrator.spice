@@ -14,7 +14,7 @@ XMNX nx nx vss vss sg13_lv_nmos w=8u l=4u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16
 XMB5 sx nx vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit finger, about 0.2 uA
 
 * input pair, split tails, degeneration
-XM1 d1 inp s1 vss sg13_lv_nmos w=15u l=1.5u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ source near 0.4 V, small enough for a fast reversal
+XM1 d1 inp s1 vss sg13_lv_nmos w=15u l=1.5u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ small enough for a fast reversal after a chopper flip
 XM2 d2 inn s2 vss sg13_lv_nmos w=15u l=1.5u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ matches XM1
 XRD s1 s2 vss rppd w=1u l=38.8u b=0 m=1 $ about 10 kOhm, sets Gm with 2/gm
 * The source nodes load XRD with about 0.1 pF, which held the current reversal after a chopper
@@ -83,7 +83,8 @@ XMR4 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * The four comparators, the loads and the CMFB sense put about 0.5 pF straight on each output, so
 * C is 0.5 pF and the pair still integrates into about 1 pF. Rz C matches the whole loop delay at
 * full-scale slope (about 2.6 ns with the comparator's 1.85 ns). An on switch leaves about 30 Ohm
-* across its segment. Rz is then about 4.6, 5.2, 5.8 and 6.4 kOhm for codes 0 to 3.
+* across its segment. From the rppd sheet resistance, Rz is about 4.6, 5.2, 5.8 and 6.4 kOhm for
+* codes 0 to 3; the calibration measures what the loop really sees.
 XCP outp tp cap_cmim w=18.25u l=18.25u $ 0.5 pF
 XRP0 tp ap vss rppd w=2u l=34.7u b=0 m=1 $ base, 4.55 kOhm
 XRP1 ap bp vss rppd w=2u l=4.6u b=0 m=1 $ 630 Ohm segment, step 600 Ohm

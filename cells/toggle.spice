@@ -7,7 +7,7 @@ XMPR0 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XMNR0 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * c1 edge detector
-* Long-channel chain sets the event pulse near 450 ps, longer than the s flip-flop's clock-to-q, so sd samples a settled s.
+* Long-channel chain sets the event pulse near 400 ps, longer than the s flip-flop's clock-to-q, so sd samples a settled s.
 XMPC1A c1d1 c1 vdd vdd sg13_lv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNC1A c1d1 c1 vss vss sg13_lv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPC1B c1d2 c1d1 vdd vdd sg13_lv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

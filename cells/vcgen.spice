@@ -28,11 +28,11 @@ XMIN1 t1b vctrim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u
 XMIP2 t2b vctrim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIN2 t2b vctrim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* ladder, 40 mV and 60 mV per side at 10 uA, over its own replica
+* ladder, 40 mV and 60 mV per side at code 3, over its own replica
 * The overflow step is 60 mV, not 15 mV, because y overshoots VC by the slope times the whole
 * loop delay before the reversal pulls it back, about 45 mV at full scale.
-XRPO tho_p th_p  vss rppd w=2u l=41.7u b=0 m=1 ; 5.5 kOhm, the overflow step
-XRPI th_p  mid   vss rppd w=2u l=27.6u b=0 m=1 ; 4 kOhm, VC
+XRPO tho_p th_p  vss rppd w=2u l=41.7u b=0 m=1 ; the overflow step
+XRPI th_p  mid   vss rppd w=2u l=27.6u b=0 m=1 ; VC, set by simulation since the mirror runs 10% high
 XRNI mid   th_n  vss rppd w=2u l=27.6u b=0 m=1
 XRNO th_n  tho_n vss rppd w=2u l=41.7u b=0 m=1
 XMLA tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; same replica as vcm's

@@ -23,16 +23,20 @@ Continuous Time", PhD thesis, Columbia University, 2017, section 3.3.
 ## Results
 
 All figures come from the schematic (no layout is drawn yet) in ngspice 45 with the kit's models,
-through `signoff sim` and `signoff run` on this tree. The encoder figures come from one run of the
-encoder bench at typical in a CI run; the block figures from `signoff sim BENCH --corner C`.
+through `signoff sim BENCH --corner C` and `signoff run` on this tree. The whole 8.5 us transistor
+encoder run does not finish yet: ngspice stops on "timestep too small" near 1.5 us, so the encoder
+rows have no figure (doc/failures.md). A shorter run of an earlier version of these cells (overflow
+step 45 mV, bypass of the degeneration as a plain capacitor) did finish: its 1 us record at typical
+held 96 tokens, where the full-scale tone should give about 100, all INC while the input was
+positive.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| tracking: count error | at most 1 token | ENC_COUNT | not run | not run | encoder |
-| token total error | at most 2% | ENC_TOTAL | not run | not run | encoder |
-| SNDR over 2 MHz | at least 36 dB | ENC_SNDR | | | encoder |
-| power, full-scale input | at most 1000 uW | ENC_POWER | | | encoder |
-| model against transistors | at most 3 dB | ENC_GAP | | | encoder |
+| tracking: count error | at most 1 token | no figure | not run | not run | encoder |
+| token total error | at most 2% | no figure | not run | not run | encoder |
+| SNDR over 2 MHz | at least 36 dB | no figure | | | encoder |
+| power, full-scale input | at most 1000 uW | no figure | | | encoder |
+| model against transistors | at most 3 dB | no figure | | | encoder |
 | loop delay, comparator edge to chopper flip | at most 3 ns | 0.60 ns | 0.92 ns | 0.44 ns | loop |
 | transconductor HD3 | at most -46 dBc | -54.5 dBc | -55.7 dBc | -53.3 dBc | gm |
 | comparator offset sigma, 30 samples | at most 4 mV | 2.78 mV | 4.73 mV | 3.36 mV | comparator |
