@@ -26,7 +26,7 @@ All figures come from the schematic (no layout is drawn yet) in ngspice 45 with 
 through `signoff sim BENCH --corner C` and `signoff run` on this tree. The whole 8.5 us transistor
 encoder run does not finish yet: ngspice stops on "timestep too small" near 1.5 us, so the encoder
 rows have no figure (doc/failures.md). A shorter run of an earlier version of these cells (overflow
-step 45 mV, bypass of the degeneration as a plain capacitor) did finish: its 1 us record at typical
+step 45 mV) did finish: its 1 us record at typical
 held 96 tokens, where the full-scale tone should give about 100, all INC while the input was
 positive.
 

@@ -66,7 +66,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 ## Simulation of the whole encoder
 
-**The 8.5 us transistor run is far slower than the plan's 10 minutes.** PSP through OSDI costs about 10 ms an iteration for the encoder's 500 or so devices, and each token takes about 115 time points (edge detectors, flip-flops, shaper and comparator edges). A 1.5 us run with 96 tokens took 625 s at reltol 1e-4 with the first integrator, and over 35 minutes with the present cells. Fix, in part: the encoder bench runs at reltol 1e-3 with abstol 1e-11 and vntol 1e-5 (332 s for the same 1.5 us), and the calibration runs share the setting. The whole run still takes about 50 minutes at typical, so the encoder bench runs at typical only until the trim search exists, and CI runs past its 30 minute aim. The vcgen rewrite above came out of the same search for time.
+**The 8.5 us transistor run is far slower than the plan's 10 minutes.** PSP through OSDI costs about 10 ms an iteration for the encoder's 500 or so devices, and each token takes about 115 time points (edge detectors, flip-flops, shaper and comparator edges). A 1.5 us run with 96 tokens took 625 s at reltol 1e-4 with the cells of that time (45 mV overflow step), and the same run with the present cells had not finished after 35 minutes. Fix, in part: the encoder bench runs at reltol 1e-3 with abstol 1e-11 and vntol 1e-5 (332 s for the same 1.5 us), and the calibration runs share the setting. The whole run still takes about 50 minutes at typical, so the encoder bench runs at typical only until the trim search exists, and CI runs past its 30 minute aim. The vcgen rewrite above came out of the same search for time.
 
 **Looser tolerances stopped on "timestep too small".** reltol 1e-3, 3e-4 and 2e-4 with the default abstol and vntol, reltol 1e-3 with trapezoidal integration, with maxord 1 and with itl4 = 50 each stopped within the first 1.5 us, at nodes that switch hard (comparator inverters and outputs, the chopper inputs, iref). The setting above also stopped once, in a calibration run at 1.44 us. Fix: a run that stops is run again at reltol 7e-4, which takes another path through the steps. A 0.5 pF cap_cmim on iref, which also filters the reference line, removed the stop at iref.
 
