@@ -75,7 +75,9 @@ signoff/pending.
 | `make test` | builds the model, runs the tcltest suite and runs `signoff run signoff/encoder.toml` whole |
 | `make plateau`, `make graze`, `make two-tone` | model sweeps whose results are kept in doc/sweeps.md |
 
-`.ci/run` installs what it uses, calls `make test` and prints signoff/pending.
+`.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
+in a fresh clone took 1075 s on 8 cores and ended SIGNOFF OPEN. It is that short only because the
+transistor encoder run stops early; a finished run at typical would add about 50 minutes.
 
 ## Files
 
