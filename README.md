@@ -26,9 +26,8 @@ All figures come from the schematic (no layout is drawn yet) in ngspice 45 with 
 through `signoff sim BENCH --corner C` and `signoff run` on this tree. The whole 8.5 us transistor
 encoder run does not finish yet: ngspice stops on "timestep too small" near 1.5 us, so the encoder
 rows have no figure (doc/failures.md). A shorter run of an earlier version of these cells (overflow
-step 45 mV) did finish: its 1 us record at typical
-held 96 tokens, where the full-scale tone should give about 100, all INC while the input was
-positive.
+step 45 mV) did finish: its 1 us record at typical held 96 tokens, where the full-scale tone should
+give about 100, all INC while the input was positive.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -59,8 +58,8 @@ signoff/pending.
 | comparator hysteresis | 5.5 mV | 6.1 to 7.9 mV | 6.1 to 7.0 mV |
 | th_p - th_n at vctrim 3, vcm | 79.5 mV, 0.806 V | 79.2 mV, 0.862 V | 77.4 mV, 0.732 V |
 
-The comparator delay at slow_cold and fast_hot and the threshold figures come from hand runs of the
-cells (noted in doc/failures.md).
+The comparator delay at slow_cold and fast_hot and the threshold figures come from hand ngspice runs
+of the cells, not from signoff.
 
 ## Using it
 
@@ -71,7 +70,7 @@ signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make encoder` | runs the transistor encoder at typical on the full-scale 500 kHz tone, with its in-place calibration and the model beside it, and prints the token counts, the first tokens and the SNDR |
+| `make encoder` | runs the transistor encoder at typical on the full-scale 500 kHz tone, with its in-place calibration and the model beside it, and prints the token counts, the first tokens and the SNDR (for now it stops near 1.5 us, see Results) |
 | `make test` | builds the model, runs the tcltest suite and runs `signoff run signoff/encoder.toml` whole |
 | `make plateau`, `make graze`, `make two-tone` | model sweeps whose results are kept in doc/sweeps.md |
 
