@@ -70,6 +70,6 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Looser tolerances stopped on "timestep too small".** reltol 1e-3, 3e-4 and 2e-4 with the default abstol and vntol, reltol 1e-3 with trapezoidal integration, with maxord 1 and with itl4 = 50 each stopped within the first 1.5 us, at nodes that switch hard (comparator inverters and outputs, the chopper inputs, iref). The setting above also stopped once, in a calibration run at 1.44 us. Fix: a run that stops is run again at reltol 7e-4, which takes another path through the steps. A 0.5 pF cap_cmim on iref, which also filters the reference line, removed the stop at iref.
 
-**The retry at reltol 7e-4 stopped too.** In the CI run of this tree the main run stopped at 1.50 us (node xint.tp) and the 20 mV calibration run at 1.44 us (node c2), and at 7e-4 they stopped again at 0.75 us (iref) and 1.44 us (inc_raw), so the encoder rows have no figure. Cut to 1.7 us by hand, the same main deck ran through with trtol 3 added (573 s), and also with the iref capacitor left out (492 s), while leaving out the degeneration bypass made it stop at 0.60 us. A whole encoder bench with trtol 3, run on a copy of this tree, then stopped in the 200 mV calibration run at 0.51 us (node ib_cmp1). With rshunt = 1e11 the cut 1.7 us deck ran through (489 s), and with rshunt and 10 fF of wire on every bias line it stopped at 1.53 us (node p). A whole encoder bench with rshunt = 1e11 stopped in the 200 mV calibration run at 0.80 us (node iref). The stops move from node to node and from setting to setting, so they look like a property of the kit's PSP models at hard-switching nodes more than of one cell. Still open: the encoder rows stand in signoff/pending.
+**The retry at reltol 7e-4 stopped too.** In the CI run of this tree the main run stopped at 1.50 us (node xint.tp) and the 20 mV calibration run at 1.44 us (node c2), and at 7e-4 they stopped again at 0.75 us (iref) and 1.44 us (inc_raw), so the encoder rows have no figure. Cut to 1.7 us by hand, the same main deck ran through with trtol 3 added (573 s), and also with the iref capacitor left out (492 s), while leaving out the degeneration bypass made it stop at 0.60 us. A whole encoder bench with trtol 3, run on a copy of this tree, then stopped in the 200 mV calibration run at 0.51 us (node ib_cmp1). With rshunt = 1e11 the cut 1.7 us deck ran through (489 s), and with rshunt and 10 fF of wire on every bias line it stopped at 1.53 us (node p). A whole encoder bench with rshunt = 1e11 stopped in the 200 mV calibration run at 0.80 us (node iref). Its main run got to 2.46 us before it stopped (node inp). Up to 2.4 us its 177 tokens stayed within one token of the model fitted from the 20 mV and 100 mV calibration runs of the same bench (174 model tokens, fitted residual 0.70 ns, worked by hand with the measure procs), so the loop itself tracks where the simulator lets it run. The stops move from node to node and from setting to setting, so they look like a property of the kit's PSP models at hard-switching nodes more than of one cell. Still open: the encoder rows stand in signoff/pending.
 
 **reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
