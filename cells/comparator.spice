@@ -15,7 +15,8 @@ XMTD1 td ib vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMTD2 td ib vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * The pairs compare inp with thp and thn with inn, so both sit near balance at the
-* trip and keep their full gain for 80 or 110 mV thresholds. 8 um2 a side sets the offset.
+* trip and keep their full gain for the 80 mV main and 200 mV overflow thresholds. 8 um2 a side
+* sets the offset.
 XMAP1 kx inp ta vss sg13_lv_nmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMAP2 kx inp ta vss sg13_lv_nmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMAT1 ky thp ta vss sg13_lv_nmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u

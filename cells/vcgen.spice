@@ -40,7 +40,8 @@ XMLB tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.
 XRTL rl vss vss rppd w=1u l=91u b=0 m=1 ; carries all 63 units, sized so the threshold pair sits on vcm at code 3
 
 * vcm from a replica of a comparator input device and its tail headroom, on a fixed iref
-* The thresholds only need th_p - th_n right, so their common mode may move 15 mV with the code.
+* The thresholds only need th_p - th_n right, so their common mode may move with the code, from
+* 0.77 to 0.83 V over codes 0 to 7 at typical.
 XMPV vcm pd vdd vdd sg13_lv_pmos w=0.5u l=4u m=47 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRA vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; two halves at the pair's current density
 XMRB vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
