@@ -5,7 +5,7 @@ CONFIG  := signoff/encoder.toml
 MODEL   := build/model/encoder_model.vvp
 PARAMS  ?= tests/cases/typical.params
 
-.PHONY: all model test tcltest signoff encoder plateau graze two-tone clean
+.PHONY: all model test tcltest signoff encoder plateau graze two-tone stop-cut clean
 
 all: model
 
@@ -40,3 +40,14 @@ two-tone: model
 
 clean:
 	rm -rf build
+
+# the short deck behind the timestep failure notes, with the kit's typical models
+stop-cut:
+	mkdir -p build/stop_cut
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/stop_cut/
+	{ echo "* stop cut, typical"; \
+	  for lib in cornerMOSlv.lib:mos_tt cornerRES.lib:res_typ cornerCAP.lib:cap_typ; do \
+	    echo ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/$${lib%%:*} $${lib##*:}"; done; \
+	  sed 's#\.\./\.\./#$(CURDIR)/#; s#\.\./delay_line#$(CURDIR)/benches/delay_line#' benches/diagnosis/stop_cut.spice | tail -n +2; \
+	} > build/stop_cut/stop_cut.sp
+	cd build/stop_cut && { PDK=ihp-sg13g2 ngspice -b stop_cut.sp -o stop_cut.log; grep -i "timestep\|analysis time" stop_cut.log || true; }
