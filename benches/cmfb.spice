@@ -1,21 +1,16 @@
 * cmfb: common-mode loop gain of the integrator by double injection at the sense gates
 
-.param vin_cm=0.8 vu_cm=0.8 vc=0.04 vco=0.1
+.param vin_cm=0.8
 
-* supplies and bias currents from the bench
+* supplies, reference and static pins
 vdd vdd 0 {vdd}
-ibg vdd ibg 10u
-ibc1 vdd ibc1 10u
-ibc2 vdd ibc2 10u
-ibc3 vdd ibc3 10u
-ibc4 vdd ibc4 10u
-vvcm vcm 0 {vu_cm}
+iref vdd iref 10u
 vlo lo 0 0
 vhi hi 0 {vdd}
-vthp th_p 0 {vu_cm+vc}
-vthn th_n 0 {vu_cm-vc}
-vthop tho_p 0 {vu_cm+vco}
-vthon tho_n 0 {vu_cm-vco}
+
+* bias cell and vcgen at vctrim code 3, as in the encoder
+xbias ib_gm ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 vdd 0 bias
+xvcgen iref th_p th_n tho_p tho_n vcm lo hi hi vdd 0 vcgen
 
 * input at its common mode through 50 ohm and the chopper
 vinp inpsrc 0 {vin_cm}
@@ -23,15 +18,21 @@ vinn innsrc 0 {vin_cm}
 rinp inpsrc inp 50
 rinn innsrc inn 50
 xchop inp inn gin_p gin_n hi lo vdd 0 chopper
-xint gin_p gin_n outp outn vcm ibg lo lo hi lo lo lo lo lo lo vdd 0 integrator
+xint gin_p gin_n outp outn vcm ib_gm lo lo hi lo lo lo lo lo lo vdd 0 integrator
 
-* the four comparators and their wiring as loads
-xcmp1 outp outn th_p th_n c1 ibc1 vdd 0 comparator
-xcmp2 outn outp th_p th_n c2 ibc2 vdd 0 comparator
-xcmp3 outp outn tho_p tho_n o1 ibc3 vdd 0 comparator
-xcmp4 outn outp tho_p tho_n o2 ibc4 vdd 0 comparator
+* the four comparators and the encoder's wire loads
+xcmp1 outp outn th_p th_n c1 ib_cmp1 vdd 0 comparator
+xcmp2 outn outp th_p th_n c2 ib_cmp2 vdd 0 comparator
+xcmp3 outp outn tho_p tho_n o1 ib_cmp3 vdd 0 comparator
+xcmp4 outn outp tho_p tho_n o2 ib_cmp4 vdd 0 comparator
+cwgp gin_p 0 10f
+cwgn gin_n 0 10f
 cwop outp 0 15f
 cwon outn 0 15f
+cwc1 c1 0 5f
+cwc2 c2 0 5f
+cwo1 o1 0 5f
+cwo2 o2 0 5f
 
 * Common-mode injection in series with both sense gates. Each source sits across a gate
 * resistor (xint.XRSP, xint.XRSN) and is 0 V at dc, so the loop stays closed, and both the
@@ -43,10 +44,12 @@ iinjn 0 xint.sn dc 0 ac 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xint.sp) v(xint.sn) i(vinjp) i(vinjn)
+save v(outp) v(outn) v(vcm) v(xint.sp) v(xint.sn) i(vinjp) i(vinjn)
 
 op
 let ucm = (v(outp)+v(outn))/2
+let vref = v(vcm)
+echo "vcm_v = $&vref"
 echo "vout_cm = $&ucm"
 
 * voltage injection

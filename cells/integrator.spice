@@ -4,24 +4,24 @@
 
 * bias from ib
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA diode, 1 um unit fingers in moderate inversion
-XMB1 nbp ib vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA into the fixed-load diode
+XMB1 nbp ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA into the fixed-load diode, so XMNI steers a sixth of the fixed-load current
 XMB3 cs1 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
 XMB4 cs2 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
 
 * cross-coupled tail, a fixed fraction of the fixed-load current
-XMPX nx nbp vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of XMPF1, 1.25 uA
-XMNX nx nx vss vss sg13_lv_nmos w=8u l=4u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 unit fingers
-XMB5 sx nx vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit finger, about 0.2 uA
+XMPX nx nbp vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of XMPF1, 1.5 uA
+XMNX nx nx vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 unit fingers
+XMB5 sx nx vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit finger, about 0.4 uA
 
 * input pair, split tails, degeneration
-XM1 d1 inp s1 vss sg13_lv_nmos w=15u l=1.5u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ small enough for a fast reversal after a chopper flip
-XM2 d2 inn s2 vss sg13_lv_nmos w=15u l=1.5u ng=3 as=5.1p ad=5.1p ps=30.68u pd=30.68u $ matches XM1
+XM1 d1 inp s1 vss sg13_lv_nmos w=9u l=1.5u ng=3 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ sets Gm with XRD at 45 uA, small for a fast reversal after a chopper flip
+XM2 d2 inn s2 vss sg13_lv_nmos w=9u l=1.5u ng=3 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ matches XM1
 XRD s1 s2 vss rppd w=1u l=38.8u b=0 m=1 $ about 10 kOhm, sets Gm with 2/gm
 * The source nodes load XRD with about 0.1 pF, which held the current reversal after a chopper
 * flip to 1.5 ns. A bypass of the same size across XRD cancels that pole.
 XCBY s1 s2 cap_cmim w=8.2u l=8.2u $ 0.1 pF
-XMT1 s1 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 35 uA tail, full-scale swing is 12.6 uA
-XMT2 s2 ib vss vss sg13_lv_nmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=28.68u pd=28.68u $ matches XMT1
+XMT1 s1 ib vss vss sg13_lv_nmos w=18u l=4u ng=18 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 45 uA tail against the 12.6 uA full-scale swing, HD3 at slow_cold where ib is 6.7 uA
+XMT2 s2 ib vss vss sg13_lv_nmos w=18u l=4u ng=18 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ matches XMT1
 
 * self-cascode on the input pair
 * The wide upper device runs in weak inversion with a lower Vgs than XM1, so XM1 sits at
@@ -30,20 +30,27 @@ XMC1 outn inp d1 vss sg13_lv_nmos w=30u l=1u ng=3 as=10.2p ad=10.2p ps=60.68u pd
 XMC2 outp inn d2 vss sg13_lv_nmos w=30u l=1u ng=3 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ matches XMC1
 
 * cross-coupled pair
-* Its -gm cancels most of the output conductance. The cancellation is highest at fast_hot,
-* where the PMOS loads have the most Vds, and the tail is sized so that 10% more tail
-* current there still leaves a positive conductance.
-XMX1 outp outn sx vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, so gm follows the tail current
-XMX2 outn outp sx vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMX1
+* Its -gm cancels 80 to 90% of the output conductance. In strong inversion its gm grows only
+* as the root of ib, close to how the output conductance moves over the corners. A
+* weak-inversion pair follows ib itself and latches at typical long before slow_cold reaches
+* A0 = 100. With 10% more or less tail current A0 stays over 100 and the pair does not latch.
+XMX1 outp outn sx vss sg13_lv_nmos w=0.3u l=11u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ strong inversion, small gate load on the outputs
+XMX2 outn outp sx vss sg13_lv_nmos w=0.3u l=11u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMX1
 
 * fixed PMOS loads
-XMPB nbp nbp vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ diode for XMB1 and XMNI, 4 um unit fingers
-XMPF1 outn nbp vdd vdd sg13_lv_pmos w=80u l=8u ng=20 as=27.2p ad=27.2p ps=160.68u pd=160.68u $ 27.5 uA, long for low gds
-XMPF2 outp nbp vdd vdd sg13_lv_pmos w=80u l=8u ng=20 as=27.2p ad=27.2p ps=160.68u pd=160.68u $ matches XMPF1
+* Only 26 uA of the 45 uA tail reaches the outputs. XMPG and the CMFB loads feed the rest
+* into d1 and d2, below the self-cascode, where their drain conductance does not load the
+* outputs, so the outputs see about half the conductance for the cross pair to cancel.
+* Feeding more there starves XMC at full scale and costs HD3 at slow_cold.
+XMPB nbp nbp vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode for XMB1 and XMNI, 4 um unit fingers
+XMPF1 outn nbp vdd vdd sg13_lv_pmos w=68u l=8u ng=17 as=23.12p ad=23.12p ps=136.68u pd=136.68u $ 26 uA, long for low gds
+XMPF2 outp nbp vdd vdd sg13_lv_pmos w=68u l=8u ng=17 as=23.12p ad=23.12p ps=136.68u pd=136.68u $ matches XMPF1
+XMPG1 d1 nbp vdd vdd sg13_lv_pmos w=28u l=8u ng=7 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ 10 uA into the cascode node
+XMPG2 d2 nbp vdd vdd sg13_lv_pmos w=28u l=8u ng=7 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ matches XMPG1
 
-* CMFB loads
-XMPC1 outn cmg vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 7.5 uA, the rest of the tail
-XMPC2 outp cmg vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches XMPC1
+* CMFB loads, into the cascode nodes
+XMPC1 d1 cmg vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 7.5 uA, the rest of the tail, short for a light cmg
+XMPC2 d2 cmg vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches XMPC1
 
 * CMFB sense pairs at MOS gates
 XRSP outp sp vss rppd w=1u l=4u b=0 m=1 $ about 1.1 kOhm, lets the cmfb testbench inject
@@ -133,5 +140,9 @@ CWM cmn vss 2f
 CWD1 d1 vss 2f
 CWD2 d2 vss 2f
 CWB nbp vss 3f
+CWX sx vss 2f
+CWNX nx vss 2f
+CWC1 cs1 vss 2f
+CWC2 cs2 vss 2f
 
 .ends integrator

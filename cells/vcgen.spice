@@ -37,15 +37,23 @@ XRNI mid   th_n  vss rppd w=2u l=27.6u b=0 m=1
 XRNO th_n  tho_n vss rppd w=2u l=41.7u b=0 m=1
 XMLA tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; same replica as vcm's
 XMLB tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XRTL rl vss vss rppd w=1u l=91u b=0 m=1 ; carries all 63 units, sized so the threshold pair sits on vcm at code 3
+XRTL rl vss vss rppd w=1u l=40u b=0 m=1 ; with XRLA, puts the threshold pair on vcm at every corner
+* XRLA adds a vdd-dependent share to the replica, as XRVA does for vcm, so the threshold common
+* mode follows vcm within 3 mV at the three corners instead of moving 66 mV with it.
+XRLA vdd tho_n vss rppd w=1u l=140u b=0 m=1 ; about 36 kOhm, 14 uA at typical
 
 * vcm from a replica of a comparator input device and its tail headroom, on a fixed iref
 * The thresholds only need th_p - th_n right, so their common mode may move with the code, from
 * 0.77 to 0.83 V over codes 0 to 7 at typical.
+* A plain replica rises at ss and cold with the pair's threshold, just where vdd is lowest.
+* XRVA pulls vcm a fixed share of the way towards vdd, which cancels that drift, so vcm stays
+* within about 5 mV of 0.80 V at the three corners.
 XMPV vcm pd vdd vdd sg13_lv_pmos w=0.5u l=4u m=47 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRA vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; two halves at the pair's current density
+XRVA vdd vcm vss rppd w=1u l=240u b=0 m=1 ; about 62 kOhm, sets the share of vdd, 6 uA at typical
+XMRA vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; two halves, 16 uA in all at typical with XRVA
 XMRB vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XRT rs vss vss rppd w=1u l=159u b=0 m=1 ; tail headroom as an IR drop, a diode tail would add a whole threshold
+XRT rs vss vss rppd w=1u l=94u b=0 m=1 ; tail headroom as an IR drop, a diode tail would add a whole threshold
+CWRS rs vss 2f
 
 * decoupling against comparator kickback
 XCTH_P th_p vss cap_cmim w=18u l=18u
