@@ -23,10 +23,6 @@ set calibration_inputs {0.02 0.1 0.2}
 set calibration_release 0.2e-6
 set calibration_length 1.5e-6
 
-# Rz C at rztrim code 1 (5.2 kOhm and 0.5 pF); the model's comparators see u + rzc du/dt, and its loop delay is rzc plus the
-# fitted residual, so only the residual has to be right for the token count.
-set rzc 2.6e-9
-
 # trims at their nominal codes: vctrim 3, rztrim 1, gmos 0
 set trims [dict create vctrim2 0 vctrim1 $vdd vctrim0 $vdd rztrim1 0 rztrim0 $vdd \
     gmos5 0 gmos4 0 gmos3 0 gmos2 0 gmos1 0 gmos0 0]
@@ -37,15 +33,17 @@ proc write_file {name text} {
     close $channel
 }
 
-# The encoder runs take reltol 1e-3 with a looser abstol and vntol over the header's settings, and
-# the calibration runs use the same, so the fit sees the same integration. At the header's reltol
-# 1e-4 the 8.5 us run takes well over an hour, and reltol 1e-3, 3e-4 and 2e-4 with the default
-# abstol and vntol stopped on "timestep too small" within the first 1.5 us.
+# Every encoder run, main and calibration alike, takes this one setting, so the fit sees the same
+# integration as the record. The 50 ps cap on the time step is there because a Newton failure on a
+# long step through a logic edge never recovered (doc/failures.md, whole-encoder simulation).
+set spice_options ".option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5"
+set max_step 50p
+
 # The encoder with its bench around it: input through 50 ohm, iref, rst with a 100 ps edge, the trims
 # as static sources, and the delay-line inputs as the load of inc and dec.
 proc encoder_deck {title input_p input_n release analysis} {
-    global header netlist root trims
-    set lines [list "* $title" ".include $header" ".option reltol=1e-3 abstol=1e-11 vntol=1e-5" ".include $netlist" \
+    global header netlist root trims spice_options
+    set lines [list "* $title" ".include $header" $spice_options ".include $netlist" \
         ".include $root/benches/delay_line_input.spice" ".include $root/cells/encoder.spice" \
         "vdd vdd 0 {vdd}" "iref vdd iref 10u" \
         "vinp inp_source 0 $input_p" "vinn inn_source 0 $input_n" \
@@ -77,27 +75,29 @@ set half [expr {$tone_amplitude / 2.0}]
 write_file main.sp [encoder_deck "encoder, full-scale tone" \
     "sin($cm $half $tone_frequency 0 0 0)" "sin($cm [expr {-$half}] $tone_frequency 0 0 0)" $release [list \
     "save v(inc) v(dec) i(vdd) v(xdut.th_p) v(xdut.th_n) v(xdut.tho_p) v(xdut.tho_n)" \
-    "tran 0.2n $stop" \
+    "tran 0.2n $stop 0 $max_step" \
     "meas tran supply_current avg i(vdd) from=$release to=$stop" \
     "meas tran th_p find v(xdut.th_p) at=[expr {$release * 0.8}]" \
     "meas tran th_n find v(xdut.th_n) at=[expr {$release * 0.8}]" \
     "meas tran tho_p find v(xdut.tho_p) at=[expr {$release * 0.8}]" \
     "meas tran tho_n find v(xdut.tho_n) at=[expr {$release * 0.8}]" \
     "echo \"main_done = 1\"" \
-    "wrdata main.txt v(inc) v(dec)"]]
+    "wrdata main.txt v(inc) v(dec)" \
+    "rusage all"]]
 set index 0
 foreach v $calibration_inputs {
     set calibration_stop [expr {$calibration_release + $calibration_length}]
     write_file cal$index.sp [encoder_deck "encoder, dc input $v V" \
         [expr {$cm + $v / 2.0}] [expr {$cm - $v / 2.0}] $calibration_release [list \
-        "save v(inc) v(dec)" "tran 0.2n $calibration_stop" "echo \"cal_done = 1\"" "wrdata cal$index.txt v(inc) v(dec)"]]
+        "save v(inc) v(dec)" "tran 0.2n $calibration_stop 0 $max_step" "echo \"cal_done = 1\"" "wrdata cal$index.txt v(inc) v(dec)"]]
     incr index
 }
 write_file gm.sp [block_deck "transconductor for A0 and k3" gm.spice]
 write_file comparator.sp [block_deck "comparator for its hysteresis" comparator.spice]
+write_file lead.sp [block_deck "loaded integrator output for Ctot and the lead" lead.spice]
 
 # every simulation at once, one ngspice thread each
-set runs [list main gm comparator]
+set runs [list main gm comparator lead]
 for {set index 0} {$index < [llength $calibration_inputs]} {incr index} {
     lappend runs cal$index
 }
@@ -128,19 +128,7 @@ proc simulate {runs} {
     return $failed
 }
 
-# A run that stops on "timestep too small" is run once more at a slightly tighter reltol, which
-# takes another path through the steps. reltol 1e-4 itself is no way out: it takes over an hour.
 set failed [simulate $runs]
-foreach run $failed {
-    set channel [open $run.sp]
-    set deck [read $channel]
-    close $channel
-    write_file $run.sp [string map {"reltol=1e-3 abstol" "reltol=7e-4 abstol"} $deck]
-}
-if {[llength $failed]} {
-    puts "rerun at reltol 7e-4: $failed"
-    set failed [simulate $failed]
-}
 if {[llength $failed]} {
     puts stderr "failed runs: $failed"
     exit 1
@@ -155,7 +143,14 @@ set gm_log [log_text gm]
 set a0 [log_value $gm_log a0]
 set k3 [log_value $gm_log k3]
 set hysteresis [expr {[log_value [log_text comparator] hysteresis_mv] * 1e-3 / 2.0}]
+set lead_log [log_text lead]
+set lead [expr {[log_value $lead_log lead_ns] * 1e-9}]
+set ctot [expr {[log_value $lead_log ctot_pf] * 1e-12}]
 set power_uw [expr {-[log_value $main_log supply_current] * $vdd * 1e6}]
+if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $main_log -> main_seconds]
+        || ![regexp -line {^Transient timepoints = (\d+)} $main_log -> main_points]} {
+    error "no run time in the main run's log"
+}
 
 # calibration from the dc token periods
 set calibration_runs {}
@@ -173,15 +168,34 @@ measure::print_calibration $fit
 set delay_table {}
 foreach row [lsort -real -index 1 [dict get $fit residuals]] {
     lassign $row v slope residual
-    lappend delay_table [list $slope [expr {$rzc + $residual}]]
+    lappend delay_table [list $slope [expr {$lead + $residual}]]
 }
 set parameters [dict create \
     f0 [expr {[dict get $fit f0_over_vc] * $vc}] vc $vc vco $vco hyst $hysteresis hyst_o $hysteresis \
-    a0 $a0 k3 $k3 vos [dict get $fit vos] rzc $rzc delay $delay_table \
-    token_delay [lindex $delay_table end 1] \
-    tone [list [list $tone_amplitude $tone_frequency 0]] dc 0 release $release stop $stop]
+    a0 $a0 k3 $k3 vos [dict get $fit vos] rzc $lead delay $delay_table \
+    token_delay 0 tone [list [list $tone_amplitude $tone_frequency 0]] dc 0 release $release stop $stop]
+
+# The token delay, from the crossing to the inc or dec edge, comes from the full-scale calibration
+# run: the model replays that run with no output delay, and the early tokens give the difference.
+set index [lsearch -real $calibration_inputs $tone_amplitude]
+set calibration_stop [expr {$calibration_release + $calibration_length}]
+set replay [measure::run_model [dict replace $parameters tone {} dc $tone_amplitude \
+    release $calibration_release stop $calibration_stop]]
+set measured [measure::read_wrdata cal$index.txt [expr {$vdd / 2.0}] $calibration_stop]
+dict set parameters token_delay [measure::fit_token_delay $measured $replay]
 measure::write_params $parameters model.params
 set model_tokens [measure::run_model $parameters]
+
+# The same model across +-0.4% of f0/VC, so a good SNDR is not luck on a cliff, and the largest u
+# against the overflow level.
+set spread_sndr {}
+set largest_u 0.0
+foreach step {-0.004 -0.002 0.0 0.002 0.004} {
+    set shifted [dict replace $parameters f0 [expr {[dict get $parameters f0] * (1.0 + $step)}]]
+    set shifted_tokens [measure::run_model $shifted summary]
+    lappend spread_sndr [measure::sndr_db $shifted_tokens $release $record $tone_frequency]
+    set largest_u [expr {max($largest_u, [dict get $summary largest_u])}]
+}
 measure::write_tokens model.tokens $model_tokens $stop
 
 # transistor tokens and the comparison
@@ -201,7 +215,13 @@ puts "transistor tokens: [llength $tokens] ($inc inc, $dec dec), model tokens: [
 puts "first tokens (time, sign): [lrange $tokens 0 7]"
 puts [format "vc = %.2f mV, vco = %.2f mV, hysteresis = %.2f mV, a0 = %.1f, k3 = %.4g" \
     [expr {$vc * 1e3}] [expr {$vco * 1e3}] [expr {$hysteresis * 1e3}] $a0 $k3]
+puts [format "ctot = %.3f pF, lead = %.3f ns, token delay = %.3f ns" [expr {$ctot * 1e12}] \
+    [expr {$lead * 1e9}] [expr {[dict get $parameters token_delay] * 1e9}]]
+puts [format "main run: %.0f s of analysis, %d time points" $main_seconds $main_points]
 puts [format "model_sndr_db = %.2f" $model_sndr]
+puts "model SNDR across f0/VC -0.4% to +0.4%: [lmap value $spread_sndr {format %.1f $value}] dB"
+puts [format "model_sndr_spread_min_db = %.2f" [tcl::mathfunc::min {*}$spread_sndr]]
+puts [format "model_largest_u_mv = %.1f" [expr {$largest_u * 1e3}]]
 puts "count_error_tokens = $count_error"
 puts [format "count_total_error_pct = %.3f" $total_error]
 puts [format "sndr_db = %.2f" $sndr]

@@ -99,3 +99,30 @@ proc ::measure::print_calibration {fit {channel stdout}} {
         puts $channel [format "%10.3f  %12.4g  %12.2f" [expr {1e3 * $v}] $slope [expr {1e12 * $residual}]]
     }
 }
+
+# Delay from the comparator crossing to the token edge. The model's dc run at the calibration's own
+# parameters places each crossing with no output delay, so the transistor's token times less the
+# model's, over tokens first to first + count - 1, give that delay. Early tokens are used because a
+# small f0/vc error adds a drift that grows along the run. The median keeps one odd pair out.
+proc ::measure::fit_token_delay {transistor model {first 1} {count 8}} {
+    set last [expr {$first + $count - 1}]
+    if {[llength $transistor] <= $last || [llength $model] <= $last} {
+        error "the token delay needs [expr {$last + 1}] tokens in both runs, found\
+            [llength $transistor] and [llength $model]"
+    }
+    set offsets {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lassign [lindex $transistor $index] time sign
+        lassign [lindex $model $index] model_time model_sign
+        if {$sign != $model_sign} {
+            error "token $index has sign $sign in the transistor run and $model_sign in the model"
+        }
+        lappend offsets [expr {$time - $model_time}]
+    }
+    set offsets [lsort -real $offsets]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $offsets $middle]
+    }
+    return [expr {([lindex $offsets [expr {$middle - 1}]] + [lindex $offsets $middle]) / 2.0}]
+}

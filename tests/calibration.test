@@ -99,3 +99,36 @@ test fit-model {the fit recovers the model's own f0/vc, vos and residual} -body 
 } -result {1 1 {1 1 1}}
 
 cleanupTests
+
+# token delay from a dc run against the model's crossings
+proc shifted {tokens delay} {
+    lmap token $tokens {list [expr {[lindex $token 0] + $delay}] [lindex $token 1]}
+}
+set crossings {}
+for {set n 0} {$n < 12} {incr n} {
+    lappend crossings [list [expr {1e-6 + $n * 6.4e-9}] [expr {$n % 2 ? -1 : 1}]]
+}
+
+test token-delay-known {a known output delay comes back} -body {
+    expr {abs([measure::fit_token_delay [shifted $crossings 2.5e-9] $crossings] - 2.5e-9) < 1e-18}
+} -result 1
+
+test token-delay-order {transistor and model swapped give the delay with its sign turned} -body {
+    expr {abs([measure::fit_token_delay $crossings [shifted $crossings 2.5e-9]] + 2.5e-9) < 1e-18}
+} -result 1
+
+test token-delay-median {one odd token does not move the delay} -body {
+    set late [shifted $crossings 1.0e-9]
+    lset late 3 0 [expr {[lindex $late 3 0] + 3e-9}]
+    expr {abs([measure::fit_token_delay $late $crossings] - 1.0e-9) < 1e-18}
+} -result 1
+
+test token-delay-short {a run with too few tokens fails} -body {
+    measure::fit_token_delay [lrange $crossings 0 5] $crossings
+} -returnCodes error -match glob -result {the token delay needs 9 tokens*}
+
+test token-delay-sign {a token of the wrong sign fails} -body {
+    set flipped [shifted $crossings 1e-9]
+    lset flipped 2 1 [expr {-[lindex $flipped 2 1]}]
+    measure::fit_token_delay $flipped $crossings
+} -returnCodes error -match {glob} -result {token 2 has sign*}

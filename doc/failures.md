@@ -10,6 +10,12 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Comparator edge to s took 0.52 ns against a 0.3 ns budget.** The event clock went through the p and n NAND2 gates, a NOR2 and an inverter, and the slave output was a NOR2 with two series PMOS. Fix: the event clock is a NAND4 of the four detector pulses, and the slave output is a plain inverter with a reset pull-up on its input. The edge to s is now 0.41 ns (logic testbench with an ideal 100 ps input edge), still above the budget, which the Rz C zero absorbs. The loop_delay row (3 ns) holds with margin.
 
+**The flip-flop toggle cost most of the simulation time and set off the timestep failures.** With 120 MOS devices, transmission-gate latches with ratioed keepers and three-inverter edge chains, the toggle, router and shapers took about 260 s of every 320 s of a 2 us encoder run, and the encoder ran through only when they were replaced by behavioural gates (see the whole-encoder notes below). Fix: the toggle became a pair of clocked-inverter latches (sd open between events, s open during the event with D = not sd, so s toggles at the start of an event and sd loads it at the end), one slow NOR per input for the edge detection, an AOI22 per side for p and n, and a 2 to 3 fF wire load on every node. It has 70 MOS devices, and the shaper became a stretcher and driver of 4 devices (18 before). The logic testbench gives no sign error at any corner, the planted router fault still gives 6, and a 3 us speed deck (benches/logic_speed.spice) took 172 s of CPU against 380 s.
+
+**The event was too short at slow_cold in the first latch pair.** With one slow NOR stage at L = 0.6 um the event pulse fell only to 0.27 V at slow_cold, sq stopped at 0.43 V and its holding inverter pulled it back, so s never toggled (5 sign errors). L = 0.7 and 0.8 um still failed there. Fix: both latches are clocked by e and eb, which two gates sharpen, and the slow pull-down is 0.3u/1u. Only L = 0.5 um now fails (at slow_cold), so the event can shrink by about 40% before the logic breaks.
+
+**A smaller sb driver slowed the loop.** With a 6u/3u driver on sb, s came earlier but the loop delay rose from 0.377 to 0.423 ns, because the chopper flip follows sb, whose PMOS carries the 0.8 V common mode. The drivers stay at 8u/4u, and sb, driven straight from the latch, now leads s by 40 to 80 ps. The two PMOS paths of the chopper overlap for that time and join inp and inn through their gates.
+
 ## Integrator
 
 **Wide single-finger devices were mis-modelled.** A 48 um PMOS finger gave 5.1 uA against 4.5 uA for 10 um at the same bias, and a 30 um NMOS gave 4.3 times a 10 um one. The kit's PSP model is outside its width range there. Fix: fingers of 10 um or less using ng, and mirrors built from equal unit fingers.
@@ -71,5 +77,22 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **Looser tolerances stopped on "timestep too small".** reltol 1e-3, 3e-4 and 2e-4 with the default abstol and vntol, reltol 1e-3 with trapezoidal integration, with maxord 1 and with itl4 = 50 each stopped within the first 1.5 us, at nodes that switch hard (comparator inverters and outputs, the chopper inputs, iref). The setting above also stopped once, in a calibration run at 1.44 us. Fix: a run that stops is run again at reltol 7e-4, which takes another path through the steps. A 0.5 pF cap_cmim on iref, which also filters the reference line, removed the stop at iref.
 
 **The retry at reltol 7e-4 stopped too.** In the CI run of this tree the main run stopped at 1.50 us (node xint.tp) and the 20 mV calibration run at 1.44 us (node c2), and at 7e-4 they stopped again at 0.75 us (iref) and 1.44 us (inc_raw), so the encoder rows have no figure. Cut to 1.7 us by hand, the same main deck ran through with trtol 3 added (573 s), and also with the iref capacitor left out (492 s), while leaving out the degeneration bypass made it stop at 0.60 us. A whole encoder bench with trtol 3, run on a copy of this tree, then stopped in the 200 mV calibration run at 0.51 us (node ib_cmp1). With rshunt = 1e11 the cut 1.7 us deck ran through (489 s), and with rshunt and 10 fF of wire on every bias line it stopped at 1.53 us (node p). A whole encoder bench with rshunt = 1e11 stopped in the 200 mV calibration run at 0.80 us (node iref). Its main run got to 2.46 us before it stopped (node inp). Up to 2.4 us its 177 tokens stayed within one token of the model fitted from the 20 mV and 100 mV calibration runs of the same bench (174 model tokens, fitted residual 0.70 ns, worked by hand with the measure procs), so the loop itself tracks where the simulator lets it run. The stops move from node to node and from setting to setting, so they look like a property of the kit's PSP models at hard-switching nodes more than of one cell. Still open: the encoder rows stand in signoff/pending.
+
+**The cause of the stops was found on a short deck.** benches/diagnosis/stop_cut.spice (`make stop-cut`) is the encoder's first microsecond at a 1 ns time step. With the cells of commit 1e1fb10 it stopped at 0.537 us within 30 s, on node xdut.ib_gm. Each variant below was run to 2.5 us on a copy of that deck.
+
+| Variant | Result |
+|---|---|
+| behavioural comparators and behavioural logic (XSPICE gates and a T flip-flop driving s and sb through DAC bridges) | ran through, 218 chopper flips |
+| transistor comparators, behavioural logic | ran through |
+| behavioural comparators, transistor toggle, router and shapers | stopped at 1.18 us |
+| transistor toggle without router, shapers and loads | stopped at 0.65 us (0.76 us with behavioural comparators) |
+| the transistor toggle alone on periodic comparator pulses, 3 us | ran through, 485 flips |
+| 3 fF on every internal toggle node | stopped at 1.81 us |
+| 5 fF on the comparator's output chain; no comparator hysteresis | stopped at 0.53 and 0.60 us |
+| plain capacitors for cap_cmim, plain resistors for rppd, or both | stopped at 0.54, 0.57 and 1.11 us |
+| rshunt 1e9 or 1e10 | stopped at 1.06 and 0.53 us |
+| the time step capped at 50, 100 or 200 ps | ran through 2 us |
+
+The saved states before each stop show the same pattern. The step had grown to 0.5 to 1 ns while the circuit was quiet, and one such step took in a fast edge (a comparator's output chain moved 0.3 to 0.7 V inside it). The step after that failed to converge, and so did every shorter one down to 1.25e-21 s. The node named in the message was the first node of the netlist (iref, inp, ib_gm), not a moving one, so the named node says nothing. Our reading is that the PSP devices, which ngspice runs through OSDI, start each retry from the failed Newton iterate rather than from a predicted value, and PSP has no voltage limiting, so a bad iterate is never left. Tolerances only move the first bad step around, which is why every setting tried before moved the stop from node to node. Fix: the toggle was redrawn with no contending or near-floating node (the latch pair above), which moved the 1 ns-step stop from 0.54 to 2.12 us, and every encoder run caps the time step at 50 ps, one setting for the main and the calibration runs with no retry. The whole 8.5 us bench then ran through at typical (main run 182,225 time points). Runs of the 8.5 us deck with the new toggle and a 100 ps or 200 ps cap also ran through, in 1,068 s and 921 s of CPU on a loaded machine.
 
 **reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
