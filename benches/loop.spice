@@ -2,10 +2,12 @@
 
 .param vin_cm=0.8 vin_dm=0.1 vu_cm=0.8 vth_cm=0.8 vth_dm=0.08
 
-* supplies and bias currents from the bench
+* supplies, and bias currents from the bias cell as in the encoder
 vdd vdd 0 {vdd}
-ibc vdd ibc 10u
-ibg vdd ibg 10u
+xbias ibg ibc ibc2 ibc3 ibc4 vdd 0 bias
+xmd2 ibc2 ibc2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd3 ibc3 ibc3 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd4 ibc4 ibc4 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrator outputs ramping through the threshold at 25 mV/ns differential
 vup upsrc 0 pwl(0 {vu_cm} 20n {vu_cm} 26.4n {vu_cm+0.08})
