@@ -95,3 +95,40 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - serious
      - Common mode sensed at MOS gates, a cross-coupled pair cancels most of the load conductance.
      - gm bench prints a0 at each corner.
+   * - 14
+     - The loop is too slow for its TGRAN and the Rz lead is smaller than designed: the comparators
+       see Rz C^2/Ctot, 1.6 ns, while the model was handed a constant 2.6 ns; the model at the fitted
+       point gave 28 to 31 dB.
+     - serious
+     - The lead comes from an ac run of the loaded output (benches/lead.spice) and is set near the
+       loop delay (C 0.6 pF, lead 2.02 ns); the model takes the measured lead and a token delay
+       fitted from the full-scale calibration run. The comparator that the specification names, at
+       TGRAN/4 for the whole loop, is still open: two redesigns missed the offset row.
+     - Encoder bench at typical: fitted residual -64, -2 and -108 ps at 20, 100 and 200 mV,
+       sndr_typical 38.4 dB, model 38.8 to 41.5 dB across f0/VC +-0.4% (printed by the bench),
+       largest u 39.8 mV against 99.7 mV. Comparator delay at both slopes and three corners
+       (comparator bench). The 40 dB across the spread and the loop at TGRAN/4 are open
+       (``loop_speed``).
+   * - 15
+     - The whole-circuit transient stops on "timestep too small" under every setting.
+     - serious
+     - Found by isolation on a short deck (``make stop-cut``): the transistor toggle set it off;
+       a failed Newton step through a fast edge was never recovered. The toggle was redrawn as a
+       latch pair with no contending node, and every encoder run caps the step at 50 ps, one
+       setting with no retry.
+     - The encoder bench at typical runs through (doc/failures.md gives the isolation table). The
+       run time, 1,523 s, is over the 12 minute aim (``ci_time``).
+   * - 16
+     - Block benches biased their blocks with an ideal 10 uA and outputs at 0.80 V, which hid an A0
+       of 13 and an HD3 1.9 dB from its row at slow_cold.
+     - serious
+     - The gm, cmfb, comparator and loop benches take their bias from the bias cell, vcm and the
+       thresholds from vcgen, and the real neighbours as loads; vcm and the thresholds centred near
+       0.80 V at every corner; A0 of 338, 142 and 133.
+     - gm (a0, hd3_dbc, idd_ua, vcm_v printed at each corner), cmfb, comparator (offset sigma
+       3.94 mV at typical, 5.65 mV at slow_cold, open as ``comparator_slow_cold``), loop.
+   * - 17
+     - f0 sat 20% above the plan because the outputs held 0.81 pF, not 1 pF.
+     - minor
+     - C sized from the measured Ctot: 0.6 pF, Ctot 0.936 pF.
+     - Encoder bench at typical: f0/VC 2.51e8 /Vs, 816 tokens on the full-scale tone.

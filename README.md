@@ -23,43 +23,46 @@ Continuous Time", PhD thesis, Columbia University, 2017, section 3.3.
 ## Results
 
 All figures come from the schematic (no layout is drawn yet) in ngspice 45 with the kit's models,
-through `signoff sim BENCH --corner C` and `signoff run` on this tree. The whole 8.5 us transistor
-encoder run does not finish yet: ngspice stops on "timestep too small" near 1.5 us, so the encoder
-rows have no figure (doc/failures.md). A shorter run of an earlier version of these cells (overflow
-step 45 mV) did finish: its 1 us record at typical held 96 tokens, where the full-scale tone should
-give about 100, all INC while the input was positive.
+through `signoff sim signoff/encoder.toml BENCH --corner C` on this tree. The encoder figures come
+from one whole encoder bench at typical: the 8.5 us transistor run on the full-scale 500 kHz tone,
+its three dc calibration runs and the model beside it.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| tracking: count error | at most 1 token | no figure | not run | not run | encoder |
-| token total error | at most 2% | no figure | not run | not run | encoder |
-| SNDR over 2 MHz | at least 36 dB | no figure | | | encoder |
-| power, full-scale input | at most 1000 uW | no figure | | | encoder |
-| model against transistors | at most 3 dB | no figure | | | encoder |
-| loop delay, comparator edge to chopper flip | at most 3 ns | 0.60 ns | 0.92 ns | 0.44 ns | loop |
-| transconductor HD3 | at most -46 dBc | -54.5 dBc | -55.7 dBc | -53.3 dBc | gm |
-| comparator offset sigma, 30 samples | at most 4 mV | 2.78 mV | 4.73 mV | 3.36 mV | comparator |
-| CMFB phase margin | at least 55 deg | 80.8 deg | 87.6 deg | 77.8 deg | cmfb |
+| tracking: count error | at most 1 token | 1 token | not run | not run | encoder |
+| token total error | at most 2% | 0.0% (816 and 816 tokens) | not run | not run | encoder |
+| SNDR over 2 MHz | at least 36 dB | 38.4 dB | | | encoder |
+| power, full-scale input | at most 1000 uW | 750 uW | | | encoder |
+| model against transistors | at most 3 dB | 1.9 dB (model 40.4 dB) | | | encoder |
+| loop delay, comparator edge to chopper flip | at most 3 ns | 0.41 ns | 0.63 ns | 0.30 ns | loop |
+| transconductor HD3 | at most -46 dBc | -61.6 dBc | -52.2 dBc | -67.6 dBc | gm |
+| comparator offset sigma, 30 samples | at most 4 mV | 3.94 mV | 5.65 mV | 3.78 mV | comparator |
+| CMFB phase margin | at least 55 deg | 79.9 deg | 83.0 deg | 77.6 deg | cmfb |
 | bias start-up ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | bias |
 | token logic errors (own row) | 0 | 0 | 0 | 0 | logic |
 | model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
 
-The comparator offset at slow_cold and fast_hot comes from 30-sample runs of the same cell at those
-corners; the locked row draws its samples at typical. The encoder bench stops at slow_cold and
-fast_hot because the trim search away from typical is not built. Everything open is listed in
-signoff/pending.
+The comparator offset at slow_cold and fast_hot comes from 30-sample runs of the same bench at those
+corners; the locked row draws its samples at typical, and slow_cold misses 4 mV. The bias start-up
+figures are from the previous release of this table; the bias cell has not changed since. The
+encoder bench stops at slow_cold and fast_hot because the trim search away from typical is not
+built. Everything open is listed in signoff/pending.
 
-| Block figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Gm | 61.7 uS | 60.7 uS | 61.8 uS |
-| integrator A0 | 69 | 22 | 67 |
-| integrator supply | 91.6 uA | 89.8 uA | 93.1 uA |
-| comparator delay at full-scale slope | 1.85 ns | 2.07 ns | 1.85 ns |
-| comparator hysteresis | 5.5 mV | 6.1 to 7.9 mV | 6.1 to 7.0 mV |
-| th_p - th_n at vctrim 3, vcm | 79.5 mV, 0.806 V | 79.2 mV, 0.862 V | 77.4 mV, 0.732 V |
+| Block figure | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| Gm | 62.0 uS | 56.0 uS | 72.9 uS | gm |
+| integrator A0 | 338 | 142 | 133 | gm |
+| integrator supply, with its ib | 108.9 uA | 71.6 uA | 166.4 uA | gm |
+| vcm, output common mode | 0.805, 0.805 V | 0.800, 0.800 V | 0.805, 0.805 V | gm |
+| Ctot and lead of the loaded output, rztrim 1 | 0.936 pF, 2.02 ns | | | lead, by hand |
+| comparator delay at full-scale slope, at a tenth | 1.85, 3.44 ns | 2.43, 4.55 ns | 1.60, 3.18 ns | comparator |
+| comparator hysteresis, full width | 5.6 mV | 6.0 mV | 6.6 mV | comparator |
+| th_p - th_n at vctrim 3 | 79.6 mV | 79.4 mV | 77.1 mV | comparator |
 
-The comparator delay at slow_cold and fast_hot and the threshold figures come from hand ngspice runs
-of the cells, not from signoff.
+The encoder bench's calibration at typical gives f0/VC = 2.51e8 /Vs and a loop residual (loop delay
+less the lead) of -64, -2 and -108 ps at 20, 100 and 200 mV dc. The model at those parameters gives
+38.8 to 41.5 dB across f0/VC -0.4% to +0.4%, and u peaks at 39.8 mV, below the 99.7 mV overflow
+level. The main run took 1,523 s of analysis and 182,606 time points on a loaded 8-core machine.
 
 ## Using it
 
@@ -70,9 +73,10 @@ signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make encoder` | runs the transistor encoder at typical on the full-scale 500 kHz tone, with its in-place calibration and the model beside it, and prints the token counts, the first tokens and the SNDR (for now it stops near 1.5 us, see Results) |
+| `make encoder` | runs the transistor encoder at typical on the full-scale 500 kHz tone, with its in-place calibration and the model beside it, and prints the token counts, the first tokens and the SNDR (about 25 minutes) |
 | `make test` | builds the model, runs the tcltest suite and runs `signoff run signoff/encoder.toml` whole |
 | `make plateau`, `make graze`, `make two-tone` | model sweeps whose results are kept in doc/sweeps.md |
+| `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 
 `.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
 in a fresh clone took 1075 s on 8 cores and ended SIGNOFF OPEN. It is that short only because the

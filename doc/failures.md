@@ -40,11 +40,19 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **The integrating capacitor was 0.5 pF too large.** The four comparators, the loads and the CMFB sense put about 0.5 pF straight on each output, and with 1 pF behind Rz the dc calibration gave f0/VC at 0.66 of nominal. Fix: C is 0.5 pF per side, and Rz was raised to keep Rz C.
 
+**A0 fell to 13 at slow_cold at the real bias, and HD3 came within 1.9 dB of its row.** The block testbenches took an ideal 10 uA with the outputs at 0.80 V, while in the encoder the bias cell gives 6.7 uA at slow_cold and vcgen's vcm sat at 0.862 V there. With the gm and cmfb testbenches biased from the bias cell and vcgen and loaded by the four comparators, the old cell gave A0 of 66.5, 13.2 and 81.7 and HD3 of -47.9 dBc at slow_cold. Fix: 45 uA input tails (18 fingers) for HD3 at 6.7 uA of ib, 9u input devices to keep Gm near 62 uS, 10 uA of the fixed-load current and the CMFB loads fed into the cascode nodes d1 and d2, where their drain conductance does not load the outputs, and a strong-inversion cross-coupled pair (0.3u/11u) whose gm follows the output conductance over the corners. A0 is now 338, 142 and 133, HD3 -61.6, -52.2 and -67.6 dBc, and the CMFB loop gain 2,000 to 2,800 with 74 to 80 deg (gm and cmfb testbenches). Tried first: a weak-inversion cross pair with more tail current (its gm follows ib, and it latched at typical before slow_cold reached A0 = 100), wider or longer fixed loads (at most 10% less conductance), 12u/2u CMFB loads (a pole at cmg, 41 to 47 deg), 46% of the tail into the cascode nodes (HD3 -46.3 dBc at slow_cold), and a doubled slow-path mirror (the planted compensation fault then left 81 deg at fast_hot).
+
+**f0 sat 13% above the plan.** The calibration at typical gave f0/VC = 2.83e8 /Vs with 0.5 pF of C and 0.83 pF in all on each output. Fix: C is 0.6 pF, Ctot 0.936 pF (lead testbench), and the calibration now gives 2.51e8 /Vs and 816 tokens on the full-scale tone, 2% over 800. With C larger at the same Rz, the lead Rz C^2/Ctot rose from 1.62 to 2.02 ns, which is where the loop delay sits with the present comparator (residual -108 to -2 ps).
+
 ## Comparator and loop timing
 
 **The first comparator took 4.5 ns.** Its 2u/3u pairs on 10 uA tails and a near-latching hysteresis stage met the offset row (sigma 3.1 to 3.7 mV) but not the speed, and at slow_cold it failed outright (sigma 16 mV, 3 of 30 samples never tripped). A first stage set to latch gave 6 to 8 ns, because the off side's node slewed 0.2 to 0.4 V. At a quarter of the current the overflow comparators had -25 mV of built-in offset, more than their margin, so all four now run at 10 uA.
 
 **The second comparator is at 1.85 ns, against a 0.35 ns budget.** Crossed differential-difference pairs (2 x 10u/0.4u a side, 20 uA tails), a second resistor-loaded stage, a 5T stage with a copy stage that tracks its balance point over corners, and hysteresis from the output steering 0.5 uA into the first loads. Offset sigma is 2.78, 3.36 and 4.73 mV at typical, fast_hot and slow_cold (30 samples each), so the row is missed at slow_cold. Faster variants traded offset: an rppd second stage with plain inverters reached 1.11 ns but gave sigma 5.4 mV at slow_cold and -25 mV of systematic offset at fast_hot. The first stage alone takes 0.3 to 0.45 ns with the 8 um2 a side that the offset needs.
+
+**Two faster comparators missed the offset row.** The first redesign (preamp with rppd loads of gain 2.5, a cross-coupled stage just short of latching, a current-threshold output and two inverters, 20 MOS) reached 1.64 ns at full-scale slope and 2.36 ns at a tenth, with 5.6 mV of offset sigma at typical; cascodes under its pairs left 30 mV of Vds at slow_cold, and a cross ratio above one gave 2.5 to 8 mV of hysteresis and 5 to 7 ns at a tenth of the slope. The second (10 um2 input devices on 30 uA tails, a cross-coupled stage at ratio 1/3, a mirror read-out and one inverter) reached 1.23 ns and 1.87 ns but 4.8 mV of offset sigma at 115 uA, because the read-out's short devices are divided down by a gain of only about 4. Both were measured in the comparator testbench biased from the bias cell and vcgen. Where the 1.23 ns goes: 0.38 ns to the preamp's crossing (about 25 fF on its outputs, mostly the input devices' drains), 0.24 ns in the cross-coupled stage, 0.48 ns for the read-out node's 0.55 V swing, and 0.13 ns in the inverter. The present cell stays, so the loop is about 2 ns (pending row loop_speed).
+
+**The comparator's offset grew with real bias.** In the comparator testbench biased from the bias cell and vcgen and loaded by the toggle, the present cell gives 3.94, 5.65 and 3.78 mV of offset sigma at typical, slow_cold and fast_hot (30 samples), against 2.78, 4.73 and 3.36 mV with the ideal 10 uA and fixed thresholds. The row (samples at typical) holds by 0.06 mV. Not fixed yet.
 
 **With a 2.5 ns loop, the plan's Rz C of 0.5 ns and 15 mV overflow margin broke the loop.** At full-scale slope y overshot VC by the slope times the loop delay before the reversal, reached the overflow level and fired the opposite token, and the integrator ran away after the first two tokens (dc calibration runs at 0.1 and 0.2 V). Fix: Rz C is 2.6 ns at the nominal rztrim code, and the overflow comparators sit 60 mV beyond VC per side. Rz C cannot grow much further, because y drops by 2 Rz C times the slope at each reversal, 66 mV at full scale, and must stay above -VC.
 
@@ -70,6 +78,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **A sink mirror at the bottom of the ladder did not match the source at its top.** With separate PMOS source and NMOS sink mirrors (1u/2u units in weak inversion), DIBL gave 13.2 uA in against 10.1 uA out, and the difference lifted vcm by 60 mV. Fix: 0.5u/4u units, no sink mirror, and the ladder sitting on its own replica, which always carries all 63 units so the threshold common mode moves only 15 mV over the codes.
 
+**vcm moved 130 mV over the corners at the real bias.** The replica gave 0.806, 0.862 and 0.732 V, because its threshold rises at ss and cold, just where vdd is lowest. Fix: XRVA pulls vcm a fixed share of the way towards vdd, which cancels that drift, and the tail resistor was shortened, so vcm is 0.805, 0.800 and 0.805 V. The threshold pair then sat 43 to 66 mV off vcm at the extremes, and the same kind of resistor on the ladder's replica (XRLA, with a shorter XRTL) put it back within 3 mV at the three corners (operating-point runs of vcgen).
+
 ## Simulation of the whole encoder
 
 **The 8.5 us transistor run is far slower than the plan's 10 minutes.** PSP through OSDI costs about 10 ms an iteration for the encoder's 500 or so devices, and each token takes about 115 time points (edge detectors, flip-flops, shaper and comparator edges). A 1.5 us run with 96 tokens took 625 s at reltol 1e-4 with the cells of that time (45 mV overflow step), and the same run with the present cells had not finished after 35 minutes. Fix, in part: the encoder bench runs at reltol 1e-3 with abstol 1e-11 and vntol 1e-5 (332 s for the same 1.5 us), and the calibration runs share the setting. The whole run still takes about 50 minutes at typical, so the encoder bench runs at typical only until the trim search exists, and CI runs past its 30 minute aim. The vcgen rewrite above came out of the same search for time.
@@ -94,5 +104,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 | the time step capped at 50, 100 or 200 ps | ran through 2 us |
 
 The saved states before each stop show the same pattern. The step had grown to 0.5 to 1 ns while the circuit was quiet, and one such step took in a fast edge (a comparator's output chain moved 0.3 to 0.7 V inside it). The step after that failed to converge, and so did every shorter one down to 1.25e-21 s. The node named in the message was the first node of the netlist (iref, inp, ib_gm), not a moving one, so the named node says nothing. Our reading is that the PSP devices, which ngspice runs through OSDI, start each retry from the failed Newton iterate rather than from a predicted value, and PSP has no voltage limiting, so a bad iterate is never left. Tolerances only move the first bad step around, which is why every setting tried before moved the stop from node to node. Fix: the toggle was redrawn with no contending or near-floating node (the latch pair above), which moved the 1 ns-step stop from 0.54 to 2.12 us, and every encoder run caps the time step at 50 ps, one setting for the main and the calibration runs with no retry. The whole 8.5 us bench then ran through at typical (main run 182,225 time points). Runs of the 8.5 us deck with the new toggle and a 100 ps or 200 ps cap also ran through, in 1,068 s and 921 s of CPU on a loaded machine.
+
+**The model's tokens came out 0.85 ns early.** The bench gave the model the full-scale loop delay as the delay from a crossing to the token edge, but the token edge follows the comparator and the router and shaper, not the chopper reversal. With the tokens 0.85 ns apart, the running counts differ by one around every token, which leaves no margin for drift. Fix: the token delay is fitted from the early tokens of the 200 mV calibration run against the model's replay of that run (2.72 ns at typical). Reprocessing the same transistor run, the main record's tokens after the first now start within 0.1 ns of the model's.
 
 **reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
