@@ -32,8 +32,10 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - serious
      - sd loads s at the end of every event, rst clears s and sd and blocks events.
      - Row token_logic: c1 is high while rst falls, and the following events must give the right
-       signs. The full transistor run with a 2 mV input offset is open
-       (``review:reset_offset_transistor``).
+       signs. A transistor run released with the full-scale tone and a 2 mV input offset, made
+       once by hand at typical (2.5 us): the first 12 tokens have the model's signs and the
+       running counts stay within one token (``review_reset_offset_transistor`` until it is a
+       testbench).
    * - 3
      - u read as the differential output doubles TGRAN and halves the token count.
      - serious
@@ -117,7 +119,7 @@ now. Where the run is not built yet, the row says so and the item stands in sign
        latch pair with no contending node, and every encoder run caps the step at 50 ps, one
        setting with no retry.
      - The encoder bench at typical runs through (doc/failures.md gives the isolation table). The
-       run time, 1,523 s, is over the 12 minute aim (``ci_time``).
+       run time, 1,536 s in the CI run, is over the 12 minute aim (``ci_time``).
    * - 16
      - Block benches biased their blocks with an ideal 10 uA and outputs at 0.80 V, which hid an A0
        of 13 and an HD3 1.9 dB from its row at slow_cold.
