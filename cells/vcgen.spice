@@ -44,7 +44,7 @@ XRLA vdd tho_n vss rppd w=1u l=140u b=0 m=1 ; about 36 kOhm, 14 uA at typical
 
 * vcm from a replica of a comparator input device and its tail headroom, on a fixed iref
 * The thresholds only need th_p - th_n right, so their common mode may move with the code, from
-* 0.77 to 0.83 V over codes 0 to 7 at typical.
+* 0.78 to 0.84 V over codes 0 to 7 at typical.
 * A plain replica rises at ss and cold with the pair's threshold, just where vdd is lowest.
 * XRVA pulls vcm a fixed share of the way towards vdd, which cancels that drift, so vcm stays
 * within about 5 mV of 0.80 V at the three corners.

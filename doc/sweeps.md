@@ -129,3 +129,27 @@ f0/VC step     SNDR dB  tokens  count error largest u mV
 worst point: f0/VC scaled by 1.0105
 worst            -0.42     536            2        55.17
 ```
+
+## Level grazes at the encoder bench's own parameters
+
+The same graze sweep was run on the parameters that the encoder bench fitted at typical (f0 = 9.99
+MHz, VC = 39.8 mV, overflow level 99.7 mV, 2.7 mV of hysteresis, A0 = 338, lead 2.02 ns, loop delay
+1.91 to 2.02 ns against slope, token delay 2.72 ns), taken from that run's model.params with the
+token delay that the bench now fits:
+`tclsh model/sweep.tcl graze -params FILE`. An overflow comparator acted in 44 of the 401 records,
+at -1.35% to -0.95% and +0.61% to +0.86% of f0/VC. In every one the count stayed within 3 tokens
+of the ideal quantizer (2 at the points without an overflow) and the SNDR within 36.7 to 38.0 dB,
+and no record ran away. At the printed points without an overflow (every tenth step) the SNDR runs
+from 38.0 to 41.7 dB.
+
+```
+f0/VC step     SNDR dB  tokens  count error largest u mV
+-1.35%           36.71     801            3        99.68
+-1.21%           38.02     807            3        99.68
+-0.95%           37.76     814            3        99.68
++0.00%           40.35     816            2        39.84
++0.61%           37.85     823            3        99.68
++0.77%           36.89     824            3        99.68
++0.86%           37.60     824            3        99.68
++0.90%           40.49     832            2        39.83
+```
