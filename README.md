@@ -89,7 +89,7 @@ least 31 minutes.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and encoder.spice, which connects them |
-| benches/ | ngspice testbenches, the encoder bench (Tcl) and the delay-line input load |
+| benches/ | ngspice testbenches, the encoder bench (Tcl), the delay-line input load, and in diagnosis/ the short deck behind the timestep notes |
 | model/ | the real-number SystemVerilog model and its sweeps |
 | measure/ | Tcl token reading, running-count comparison, SNDR, DR read-out and calibration fit |
 | tests/ | tcltest suites, test inputs in tests/cases/, planted faults in tests/faults/ |
