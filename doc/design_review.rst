@@ -23,8 +23,10 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - Two overflow comparators at VC + 15 mV per side. An overflow event reverses the chopper and
        emits the missed token with the opposite sign. The model carries the same rule.
      - ``make graze``: the model swept through level grazes in 0.01% steps of f0/VC (results in
-       doc/sweeps.md). The transistor run at the worst point is open (signoff/pending,
-       ``review:graze_transistor``). The logic testbench (row token_logic) checks the overflow
+       doc/sweeps.md), also at the encoder bench's own parameters. A transistor run at a graze
+       point of that model (full-scale amplitude times 1.007), made once by hand at typical,
+       parted from the model by 2 tokens after one integral peak, so this case is still open
+       (``review_graze_transistor``). The logic testbench (row token_logic) checks the overflow
        token signs on transistors.
    * - 2
      - A comparator is high when rst falls; its swallowed rising edge and its falling edge put sd

@@ -153,3 +153,10 @@ f0/VC step     SNDR dB  tokens  count error largest u mV
 +0.86%           37.60     824            3        99.68
 +0.90%           40.49     832            2        39.83
 ```
+
+A whole 8.5 us transistor run at typical was made by hand at the amplitude that puts the bench's
+model on a graze (the full-scale tone times 1.007, 201.4 mV peak, equivalent to f0/VC times 1.007):
+the model's overflow comparator acts there, giving 824 tokens and 36.9 dB, while the transistors
+gave 832 tokens and 39.3 dB. The running counts stayed within one token up to the integral peak near
+7.0 us and parted by 2 tokens after it, against the one token that the tracking rows allow, so the
+model's handling of a graze does not yet follow the transistors.
