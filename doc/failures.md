@@ -107,4 +107,6 @@ The saved states before each stop show the same pattern. The step had grown to 0
 
 **The model's tokens came out 0.85 ns early.** The bench gave the model the full-scale loop delay as the delay from a crossing to the token edge, but the token edge follows the comparator and the router and shaper, not the chopper reversal. With the tokens 0.85 ns apart, the running counts differ by one around every token, which leaves no margin for drift. Fix: the token delay is fitted from the early tokens of the 200 mV calibration run against the model's replay of that run (2.72 ns at typical). Reprocessing the same transistor run, the main record's tokens after the first now start within 0.1 ns of the model's.
 
+**A 100 ps step cap saved 30% of the time but put the fit on a graze.** The whole encoder bench at typical with the cap at 100 ps (a copy of this tree, calibration and main runs alike) took 1,073 s for the main run against 1,536 s at 50 ps, but its fit (vos -0.20 mV against -0.14 mV, residual -121 ps at 200 mV against -108 ps) put the model's overflow comparator to work on the full-scale tone. The running counts then parted by 2 tokens and the transistor SNDR came out at 36.0 dB, with the model at 36.8 to 39.7 dB across f0/VC +-0.4%. At 50 ps the nearest graze band of the model starts 0.61% above the fitted f0/VC (doc/sweeps.md), so typical sits on a narrow plateau and the step cap stays at 50 ps. Not fixed: the margin to the graze bands has to grow, with a faster comparator and less overshoot, before the run can be made cheaper.
+
 **reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
