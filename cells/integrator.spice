@@ -17,8 +17,9 @@ XMB5 sx nx vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 
 XM1 d1 inp s1 vss sg13_lv_nmos w=9u l=1.5u ng=3 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ sets Gm with XRD at 45 uA, small for a fast reversal after a chopper flip
 XM2 d2 inn s2 vss sg13_lv_nmos w=9u l=1.5u ng=3 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ matches XM1
 XRD s1 s2 vss rppd w=1u l=38.8u b=0 m=1 $ about 10 kOhm, sets Gm with 2/gm
-* The source nodes load XRD with about 0.1 pF, which held the current reversal after a chopper
-* flip to 1.5 ns. A bypass of the same size across XRD cancels that pole.
+* With the earlier 15u input devices the source nodes loaded XRD with about 0.1 pF, which held
+* the current reversal after a chopper flip to 1.5 ns. A bypass of that size across XRD cancels
+* the pole.
 XCBY s1 s2 cap_cmim w=8.2u l=8.2u $ 0.1 pF
 XMT1 s1 ib vss vss sg13_lv_nmos w=18u l=4u ng=18 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 45 uA tail against the 12.6 uA full-scale swing, HD3 at slow_cold where ib is 6.7 uA
 XMT2 s2 ib vss vss sg13_lv_nmos w=18u l=4u ng=18 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ matches XMT1

@@ -11,7 +11,7 @@ XMNR rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * delayed inverse low, so an input that is high while rst falls never makes an event.
 XMPC1A c1m c1  vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; re-arm only, not timed
 XMPC1B c1late rst c1m vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC1A c1late c1  vss vss sg13_lv_nmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u ; slow fall, about 300 ps of event
+XMNC1A c1late c1  vss vss sg13_lv_nmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u ; slow fall, about 450 ps of event at typical (logic testbench)
 XMNC1B c1late rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPO1A o1m o1  vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPO1B o1late rst o1m vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -44,7 +44,7 @@ its three dc calibration runs and the model beside it.
 
 The comparator offset at slow_cold and fast_hot comes from 30-sample runs of the same bench at those
 corners; the locked row draws its samples at typical, and slow_cold misses 4 mV. The bias start-up
-figures are from the previous release of this table; the bias cell has not changed since. The
+ratios are from the CI run of this tree. The
 encoder bench stops at slow_cold and fast_hot because the trim search away from typical is not
 built. Everything open is listed in signoff/pending.
 
