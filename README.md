@@ -62,7 +62,8 @@ built. Everything open is listed in signoff/pending.
 The encoder bench's calibration at typical gives f0/VC = 2.51e8 /Vs and a loop residual (loop delay
 less the lead) of -64, -2 and -108 ps at 20, 100 and 200 mV dc. The model at those parameters gives
 38.8 to 41.5 dB across f0/VC -0.4% to +0.4%, and u peaks at 39.8 mV, below the 99.7 mV overflow
-level. In the CI run of this tree the main run took 1,536 s of analysis and 182,606 time points.
+level. In the CI runs of this tree the main run took 1,536 and 1,605 s of analysis and 182,606 time
+points.
 
 ## Using it
 
@@ -79,10 +80,10 @@ signoff/pending.
 | `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 
 `.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
-in a fresh clone with an empty HOME took 1,552 s on 8 cores (61 minutes of CPU) and ended SIGNOFF
+in a fresh clone with an empty HOME took 1,628 s on 8 cores (60 minutes of CPU) and ended SIGNOFF
 OPEN, with the 79 tcltest cases passed. The typical encoder bench is its longest part: its main run
-alone takes about 26 minutes on one thread, and by the total CPU time a 2-core machine needs at
-least 31 minutes.
+alone took 1,605 s of analysis there, and by the total CPU time a 2-core machine needs at least
+30 minutes.
 
 ## Files
 
