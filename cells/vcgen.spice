@@ -35,8 +35,7 @@ XRPO tho_p th_p  vss rppd w=2u l=41.7u b=0 m=1 ; the overflow step
 XRPI th_p  mid   vss rppd w=2u l=27.6u b=0 m=1 ; VC, set by simulation since the mirror runs 10% high
 XRNI mid   th_n  vss rppd w=2u l=27.6u b=0 m=1
 XRNO th_n  tho_n vss rppd w=2u l=41.7u b=0 m=1
-XMLA tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; same replica as vcm's
-XMLB tho_n tho_n rl vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XML tho_n tho_n rl vss sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u ; same replica as vcm's
 XRTL rl vss vss rppd w=1u l=40u b=0 m=1 ; with XRLA, puts the threshold pair on vcm at every corner
 * XRLA adds a vdd-dependent share to the replica, as XRVA does for vcm, so the threshold common
 * mode follows vcm within 3 mV at the three corners instead of moving 66 mV with it.
@@ -50,8 +49,7 @@ XRLA vdd tho_n vss rppd w=1u l=140u b=0 m=1 ; about 36 kOhm, 14 uA at typical
 * within about 5 mV of 0.80 V at the three corners.
 XMPV vcm pd vdd vdd sg13_lv_pmos w=0.5u l=4u m=47 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRVA vdd vcm vss rppd w=1u l=240u b=0 m=1 ; about 62 kOhm, sets the share of vdd, 6 uA at typical
-XMRA vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u ; two halves, 16 uA in all at typical with XRVA
-XMRB vcm vcm rs vss sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMR vcm vcm rs vss sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u ; two 6 um fingers, 16 uA in all at typical with XRVA
 XRT rs vss vss rppd w=1u l=94u b=0 m=1 ; tail headroom as an IR drop, a diode tail would add a whole threshold
 CWRS rs vss 2f
 
