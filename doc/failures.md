@@ -44,6 +44,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **f0 sat 13% above the plan.** The calibration at typical gave f0/VC = 2.83e8 /Vs with 0.5 pF of C and 0.83 pF in all on each output. Fix: C is 0.6 pF, Ctot 0.936 pF (lead testbench), and the calibration now gives 2.51e8 /Vs and 816 tokens on the full-scale tone, 2% over 800. With C larger at the same Rz, the lead Rz C^2/Ctot rose from 1.62 to 2.02 ns, which is where the loop delay sits with the present comparator (residual -108 to -2 ps).
 
+**A0 holds only along the locked corners.** At the crossed corners (Crossed corners, Results) A0 is -109 with ss devices at -20 C and 1.32 V, where the integrator latches with no input (about 1.8 us time constant, hand-run transient), and 16.4 with ff devices at 85 C and 1.08 V (gm testbench). The cross-coupled pair is sized against the PMOS loads' drain conductance, which falls with the supply, and the locked corners only ever pair a low supply with slow, cold devices. vcm held at 0.80 V gave -105 and 2.9, and the pair's tail from 0.5 to 3 times its size gave 14.8 to 22.8 at the second crossing, while half the tail brought fast_hot down to 68. Not fixed: it needs a cancellation that follows the loads' conductance with the supply, or loads that do not depend on it.
+
 ## Comparator and loop timing
 
 **The first comparator took 4.5 ns.** Its 2u/3u pairs on 10 uA tails and a near-latching hysteresis stage met the offset row (sigma 3.1 to 3.7 mV) but not the speed, and at slow_cold it failed outright (sigma 16 mV, 3 of 30 samples never tripped). A first stage set to latch gave 6 to 8 ns, because the off side's node slewed 0.2 to 0.4 V. At a quarter of the current the overflow comparators had -25 mV of built-in offset, more than their margin, so all four now run at 10 uA.
@@ -79,6 +81,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 **A sink mirror at the bottom of the ladder did not match the source at its top.** With separate PMOS source and NMOS sink mirrors (1u/2u units in weak inversion), DIBL gave 13.2 uA in against 10.1 uA out, and the difference lifted vcm by 60 mV. Fix: 0.5u/4u units, no sink mirror, and the ladder sitting on its own replica, which always carries all 63 units so the threshold common mode moves only 15 mV over the codes.
 
 **vcm moved 130 mV over the corners at the real bias.** The replica gave 0.806, 0.862 and 0.732 V, because its threshold rises at ss and cold, just where vdd is lowest. Fix: XRVA pulls vcm a fixed share of the way towards vdd, which cancels that drift, and the tail resistor was shortened, so vcm is 0.805, 0.800 and 0.805 V. The threshold pair then sat 43 to 66 mV off vcm at the extremes, and the same kind of resistor on the ladder's replica (XRLA, with a shorter XRTL) put it back within 3 mV at the three corners (operating-point runs of vcgen).
+
+**vcm leaves 0.80 V at the crossed corners.** XRVA's share of vdd cancels the replica's drift only when the supply is low at slow, cold corners, so it adds up where the two cross: 0.897 V with ss devices at -20 C and 1.32 V, and 0.712 V with ff devices at 85 C and 1.08 V (operating-point runs of vcgen). Not changed: the comparator, loop and logic testbenches work at both, and the integrator does better at the low one (A0 16 against 2.9 at 0.80 V).
 
 ## Simulation of the whole encoder
 
