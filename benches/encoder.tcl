@@ -7,13 +7,6 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
-# Away from typical the trims must first be searched at the corner's process with 27 C and 1.2 V,
-# and that search is not built yet, so those corners stop here as failed runs.
-if {$env(SIGNOFF_PROCESS) ne "tt" || $env(SIGNOFF_TEMP) != 27 || $vdd != 1.2} {
-    puts stderr "encoder: no vctrim and rztrim search for corner $env(SIGNOFF_CORNER) yet"
-    exit 1
-}
-
 set release 0.5e-6
 set record 8e-6
 set stop [expr {$release + $record}]
@@ -22,16 +15,11 @@ set tone_frequency 500e3
 set calibration_inputs {0.02 0.1 0.2}
 set calibration_release 0.2e-6
 set calibration_length 1.5e-6
+set calibration_stop [expr {$calibration_release + $calibration_length}]
 
-# trims at their nominal codes: vctrim 3, rztrim 1, gmos 0
-set trims [dict create vctrim2 0 vctrim1 $vdd vctrim0 $vdd rztrim1 0 rztrim0 $vdd \
-    gmos5 0 gmos4 0 gmos3 0 gmos2 0 gmos1 0 gmos0 0]
-
-proc write_file {name text} {
-    set channel [open $name w]
-    puts $channel $text
-    close $channel
-}
+# trims: the nominal codes, and the f0/vc that vctrim aims at (2VC of 80 mV, 800 tokens in 8 us)
+set nominal [dict create vctrim 3 rztrim 1 gmos 0]
+set f0_over_vc_target 2.5e8
 
 # Every encoder run, main and calibration alike, takes this one setting, so the fit sees the same
 # integration as the record. The 50 ps cap on the time step is there because a Newton failure on a
@@ -39,17 +27,43 @@ proc write_file {name text} {
 set spice_options ".option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5"
 set max_step 50p
 
+proc write_file {name text} {
+    set channel [open $name w]
+    puts $channel $text
+    close $channel
+}
+
+proc read_file {name} {
+    set channel [open $name]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# trim pins of a set of codes, as static source levels
+proc trim_levels {codes supply} {
+    set levels [dict create]
+    foreach {trim bits} {vctrim 3 rztrim 2 gmos 6} {
+        set index [expr {$bits - 1}]
+        foreach level [measure::code_levels [dict get $codes $trim] $bits $supply] {
+            dict set levels $trim$index $level
+            incr index -1
+        }
+    }
+    return $levels
+}
+
 # The encoder with its bench around it: input through 50 ohm, iref, rst with a 100 ps edge, the trims
 # as static sources, and the delay-line inputs as the load of inc and dec.
-proc encoder_deck {title input_p input_n release analysis} {
-    global header netlist root trims spice_options
+proc encoder_deck {title header codes supply input_p input_n release analysis} {
+    global netlist root spice_options
     set lines [list "* $title" ".include $header" $spice_options ".include $netlist" \
         ".include $root/benches/delay_line_input.spice" ".include $root/cells/encoder.spice" \
         "vdd vdd 0 {vdd}" "iref vdd iref 10u" \
         "vinp inp_source 0 $input_p" "vinn inn_source 0 $input_n" \
         "rinp inp_source inp 50" "rinn inn_source inn 50" \
         "vrst rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 100e-12}] 0)"]
-    dict for {pin level} $trims {
+    dict for {pin level} [trim_levels $codes $supply] {
         lappend lines "v$pin $pin 0 $level"
     }
     lappend lines \
@@ -59,54 +73,53 @@ proc encoder_deck {title input_p input_n release analysis} {
     return [join $lines \n]
 }
 
-# A block bench run beside the encoder, with the models and cells of this corner.
-proc block_deck {title bench} {
-    global header netlist root
-    set channel [open [file join $root benches $bench]]
-    set body [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    return [join [list "* $title" ".include $header" ".include $netlist" {*}$body] \n]
+# A block bench run beside the encoder, with the models and cells of a corner. Each entry of
+# parameters replaces the value of that .param in the bench.
+proc block_deck {title header bench {parameters {}}} {
+    global netlist root
+    set body [lrange [split [read_file [file join $root benches $bench]] \n] 1 end]
+    set body [join $body \n]
+    dict for {name value} $parameters {
+        if {![regsub -line "^(\\.param.*\\m$name)=\\S+" $body "\\1=$value" body]} {
+            error "no .param $name in benches/$bench"
+        }
+    }
+    return [join [list "* $title" ".include $header" ".include $netlist" $body] \n]
 }
 
-# decks, written and run in this run's own folder
-cd $folder
-set cm 0.8
-set half [expr {$tone_amplitude / 2.0}]
-write_file main.sp [encoder_deck "encoder, full-scale tone" \
-    "sin($cm $half $tone_frequency 0 0 0)" "sin($cm [expr {-$half}] $tone_frequency 0 0 0)" $release [list \
-    "save v(inc) v(dec) i(vdd) v(xdut.th_p) v(xdut.th_n) v(xdut.tho_p) v(xdut.tho_n)" \
-    "tran 0.2n $stop 0 $max_step" \
-    "meas tran supply_current avg i(vdd) from=$release to=$stop" \
-    "meas tran th_p find v(xdut.th_p) at=[expr {$release * 0.8}]" \
-    "meas tran th_n find v(xdut.th_n) at=[expr {$release * 0.8}]" \
-    "meas tran tho_p find v(xdut.tho_p) at=[expr {$release * 0.8}]" \
-    "meas tran tho_n find v(xdut.tho_n) at=[expr {$release * 0.8}]" \
-    "echo \"main_done = 1\"" \
-    "wrdata main.txt v(inc) v(dec)" \
-    "rusage all"]]
-set index 0
-foreach v $calibration_inputs {
-    set calibration_stop [expr {$calibration_release + $calibration_length}]
-    write_file cal$index.sp [encoder_deck "encoder, dc input $v V" \
-        [expr {$cm + $v / 2.0}] [expr {$cm - $v / 2.0}] $calibration_release [list \
-        "save v(inc) v(dec)" "tran 0.2n $calibration_stop 0 $max_step" "echo \"cal_done = 1\"" "wrdata cal$index.txt v(inc) v(dec)"]]
-    incr index
+# dc calibration runs of the encoder at a set of codes
+proc write_calibration {prefix header codes supply} {
+    global calibration_inputs calibration_release calibration_stop max_step
+    set cm 0.8
+    set names {}
+    set index 0
+    foreach v $calibration_inputs {
+        lappend names $prefix$index
+        write_file $prefix$index.sp [encoder_deck "encoder, dc input $v V" $header $codes $supply \
+            [expr {$cm + $v / 2.0}] [expr {$cm - $v / 2.0}] $calibration_release [list \
+            "save v(inc) v(dec)" "tran 0.2n $calibration_stop 0 $max_step" "echo \"cal_done = 1\"" \
+            "wrdata $prefix$index.txt v(inc) v(dec)"]]
+        incr index
+    }
+    return $names
 }
-write_file gm.sp [block_deck "transconductor for A0 and k3" gm.spice]
-write_file comparator.sp [block_deck "comparator for its hysteresis" comparator.spice]
-write_file lead.sp [block_deck "loaded integrator output for Ctot and the lead" lead.spice]
 
-# every simulation at once, one ngspice thread each
-set runs [list main gm comparator lead]
-for {set index 0} {$index < [llength $calibration_inputs]} {incr index} {
-    lappend runs cal$index
+proc fit_runs {prefix vc supply} {
+    global calibration_inputs calibration_release calibration_stop
+    set runs {}
+    set index 0
+    foreach v $calibration_inputs {
+        log_value [log_text $prefix$index] cal_done
+        set tokens [measure::read_wrdata $prefix$index.txt [expr {$supply / 2.0}] $calibration_stop]
+        lappend runs [list $v [lmap token $tokens {lindex $token 0}]]
+        incr index
+    }
+    return [measure::fit_calibration $runs $vc]
 }
+
 # ngspice exits 0 even after some errors, so each log is read for the line that closes the run
 proc log_text {run} {
-    set channel [open $run.log]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_file $run.log]
 }
 proc log_value {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
@@ -127,12 +140,90 @@ proc simulate {runs} {
     }
     return $failed
 }
-
-set failed [simulate $runs]
-if {[llength $failed]} {
-    puts stderr "failed runs: $failed"
-    exit 1
+proc simulate_or_stop {runs} {
+    set failed [simulate $runs]
+    if {[llength $failed]} {
+        puts stderr "failed runs: $failed"
+        exit 1
+    }
 }
+
+cd $folder
+
+# Trim search at this corner's process with 27 C and 1.2 V: the calibration at the nominal codes,
+# vcgen at every vctrim code, the lead at every rztrim code and the gmos bits.
+set search_supply 1.2
+write_file search_header.spice [measure::search_header [read_file $header] 27 $search_supply]
+set search_header [file join $folder search_header.spice]
+set search_runs [write_calibration search_cal $search_header $nominal $search_supply]
+write_file vctrim.sp [block_deck "vcgen at every vctrim code" $search_header vctrim.spice]
+lappend search_runs vctrim
+foreach code {0 1 2 3} {
+    lassign [measure::code_levels $code 2 1] rz1 rz0
+    write_file lead_rz$code.sp [block_deck "loaded integrator output, rztrim $code" $search_header \
+        lead.spice [dict create rz1 $rz1 rz0 $rz0]]
+    lappend search_runs lead_rz$code
+}
+write_file gmos.sp [block_deck "transconductor offset and gmos bits" $search_header gmos.spice]
+lappend search_runs gmos
+simulate_or_stop $search_runs
+
+set vctrim_log [log_text vctrim]
+set vcs [lmap code {0 1 2 3 4 5 6 7} {expr {[log_value $vctrim_log vc${code}_mv] * 1e-3}}]
+set leads [lmap code {0 1 2 3} {expr {[log_value [log_text lead_rz$code] lead_ns] * 1e-9}}]
+set gmos_log [log_text gmos]
+set offset [log_value $gmos_log offset_na]
+set bit_currents [lmap bit {0 1 2 3 4} {expr {[log_value $gmos_log with_bit${bit}_na] - $offset}}]
+set search_fit [fit_runs search_cal [lindex $vcs [dict get $nominal vctrim]] $search_supply]
+set full_scale_residual [lindex [lindex [lsort -real -index 1 [dict get $search_fit residuals]] end] 2]
+set vctrim_pick [measure::pick_vctrim [dict get $search_fit f0_over_vc] [dict get $nominal vctrim] $vcs \
+    $f0_over_vc_target]
+set rztrim_pick [measure::pick_rztrim $full_scale_residual [dict get $nominal rztrim] $leads]
+set codes [dict create vctrim [dict get $vctrim_pick code] rztrim [dict get $rztrim_pick code] \
+    gmos [measure::pick_gmos $offset $bit_currents]]
+puts "trim search at $env(SIGNOFF_PROCESS), 27 C, 1.2 V:"
+measure::print_calibration $search_fit
+puts [format "vc by vctrim code (mV): %s" [lmap vc $vcs {format %.2f [expr {$vc * 1e3}]}]]
+puts [format "lead by rztrim code (ns): %s" [lmap lead $leads {format %.3f [expr {$lead * 1e9}]}]]
+puts [format "gmos: offset %.2f nA, bits %s nA" $offset [lmap current $bit_currents {format %.1f $current}]]
+puts [format "chosen: vctrim %d (f0/vc %.4g), rztrim %d (residual %.0f ps), gmos %d" \
+    [dict get $codes vctrim] [dict get $vctrim_pick f0_over_vc] [dict get $codes rztrim] \
+    [expr {[dict get $rztrim_pick residual] * 1e12}] [dict get $codes gmos]]
+puts "trim_vctrim = [dict get $codes vctrim]"
+puts "trim_rztrim = [dict get $codes rztrim]"
+puts "trim_gmos = [dict get $codes gmos]"
+
+# The corner's own runs with the codes held. Where the corner is the search conditions and the
+# codes stayed nominal, the search's calibration runs are this corner's too.
+set cm 0.8
+set half [expr {$tone_amplitude / 2.0}]
+write_file main.sp [encoder_deck "encoder, full-scale tone" $header $codes $vdd \
+    "sin($cm $half $tone_frequency 0 0 0)" "sin($cm [expr {-$half}] $tone_frequency 0 0 0)" $release [list \
+    "save v(inc) v(dec) i(vdd) v(xdut.th_p) v(xdut.th_n) v(xdut.tho_p) v(xdut.tho_n)" \
+    "tran 0.2n $stop 0 $max_step" \
+    "meas tran supply_current avg i(vdd) from=$release to=$stop" \
+    "meas tran th_p find v(xdut.th_p) at=[expr {$release * 0.8}]" \
+    "meas tran th_n find v(xdut.th_n) at=[expr {$release * 0.8}]" \
+    "meas tran tho_p find v(xdut.tho_p) at=[expr {$release * 0.8}]" \
+    "meas tran tho_n find v(xdut.tho_n) at=[expr {$release * 0.8}]" \
+    "echo \"main_done = 1\"" \
+    "wrdata main.txt v(inc) v(dec)" \
+    "rusage all"]]
+lassign [measure::code_levels [dict get $codes rztrim] 2 1] rz1 rz0
+write_file gm.sp [block_deck "transconductor for A0 and k3" $header gm.spice]
+write_file comparator.sp [block_deck "comparator for its hysteresis" $header comparator.spice]
+write_file lead.sp [block_deck "loaded integrator output for Ctot and the lead" $header lead.spice \
+    [dict create rz1 $rz1 rz0 $rz0]]
+set runs [list main gm comparator lead]
+set same_codes [expr {[dict get $codes vctrim] == [dict get $nominal vctrim]
+    && [dict get $codes rztrim] == [dict get $nominal rztrim] && [dict get $codes gmos] == [dict get $nominal gmos]}]
+if {$env(SIGNOFF_TEMP) == 27 && $vdd == $search_supply && $same_codes} {
+    set calibration_prefix search_cal
+} else {
+    set calibration_prefix cal
+    lappend runs {*}[write_calibration cal $header $codes $vdd]
+}
+simulate_or_stop $runs
 
 # block figures
 set main_log [log_text main]
@@ -153,15 +244,7 @@ if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $main_log -> main_
 }
 
 # calibration from the dc token periods
-set calibration_runs {}
-set index 0
-foreach v $calibration_inputs {
-    log_value [log_text cal$index] cal_done
-    set tokens [measure::read_wrdata cal$index.txt [expr {$vdd / 2.0}] [expr {$calibration_release + $calibration_length}]]
-    lappend calibration_runs [list $v [lmap token $tokens {lindex $token 0}]]
-    incr index
-}
-set fit [measure::fit_calibration $calibration_runs $vc]
+set fit [fit_runs $calibration_prefix $vc $vdd]
 measure::print_calibration $fit
 
 # model on the same stimulus, noise off
@@ -178,10 +261,9 @@ set parameters [dict create \
 # The token delay, from the crossing to the inc or dec edge, comes from the full-scale calibration
 # run: the model replays that run with no output delay, and the early tokens give the difference.
 set index [lsearch -real $calibration_inputs $tone_amplitude]
-set calibration_stop [expr {$calibration_release + $calibration_length}]
 set replay [measure::run_model [dict replace $parameters tone {} dc $tone_amplitude \
     release $calibration_release stop $calibration_stop]]
-set measured [measure::read_wrdata cal$index.txt [expr {$vdd / 2.0}] $calibration_stop]
+set measured [measure::read_wrdata $calibration_prefix$index.txt [expr {$vdd / 2.0}] $calibration_stop]
 dict set parameters token_delay [measure::fit_token_delay $measured $replay]
 measure::write_params $parameters model.params
 set model_tokens [measure::run_model $parameters]

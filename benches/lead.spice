@@ -8,13 +8,16 @@ vhi hi 0 {vdd}
 xbias ib_gm ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 vdd 0 bias
 xvcgen iref th_p th_n tho_p tho_n vcm lo hi hi vdd 0 vcgen
 
-* input at its common mode through 50 ohm, chopper straight, rztrim code 1, gmos 0
+* input at its common mode through 50 ohm, chopper straight, gmos 0, rztrim code from rz1 and rz0
+.param rz1=0 rz0=1
+vrz1 rz1 0 {rz1*vdd}
+vrz0 rz0 0 {rz0*vdd}
 vinp inpsrc 0 0.8
 vinn innsrc 0 0.8
 rinp inpsrc inp 50
 rinn innsrc inn 50
 xchop inp inn gin_p gin_n hi lo vdd 0 chopper
-xint gin_p gin_n outp outn vcm ib_gm lo lo hi lo lo lo lo lo lo vdd 0 integrator
+xint gin_p gin_n outp outn vcm ib_gm lo rz1 rz0 lo lo lo lo lo lo vdd 0 integrator
 
 * every load that the encoder puts on the outputs
 xcmp1 outp outn th_p th_n c1 ib_cmp1 vdd 0 comparator
