@@ -53,14 +53,33 @@ proc trim_levels {codes supply} {
     return $levels
 }
 
-# The encoder with its bench around it: input through 50 ohm, iref, rst with a 100 ps edge, the trims
-# as static sources, and the delay-line inputs as the load of inc and dec.
-proc encoder_deck {title header codes supply input_p input_n release analysis} {
+# Input sources onto inp_source and inn_source: each tone as {amplitude frequency phase} of the
+# differential input (phase in radians, as in the model) in series with the common mode and half
+# the dc input on each side.
+proc input_sources {tones dc} {
+    set lines {}
+    foreach side {p n} sign {1 -1} {
+        set node in${side}_source
+        set index 0
+        foreach tone $tones {
+            lassign $tone amplitude frequency phase
+            set degrees [expr {$phase * 180.0 / acos(-1)}]
+            lappend lines "vin$side$index $node in${side}_$index sin(0 [expr {$sign * $amplitude / 2.0}] $frequency 0 0 $degrees)"
+            set node in${side}_$index
+            incr index
+        }
+        lappend lines "vin${side}_dc $node 0 [expr {0.8 + $sign * $dc / 2.0}]"
+    }
+    return $lines
+}
+
+# The encoder with its bench around it: the inputs through 50 ohm, iref, rst with a 100 ps edge,
+# the trims as static sources, and the delay-line inputs as the load of inc and dec.
+proc encoder_deck {title header codes supply inputs release analysis} {
     global netlist root spice_options
     set lines [list "* $title" ".include $header" $spice_options ".include $netlist" \
         ".include $root/benches/delay_line_input.spice" ".include $root/cells/encoder.spice" \
-        "vdd vdd 0 {vdd}" "iref vdd iref 10u" \
-        "vinp inp_source 0 $input_p" "vinn inn_source 0 $input_n" \
+        "vdd vdd 0 {vdd}" "iref vdd iref 10u" {*}$inputs \
         "rinp inp_source inp 50" "rinn inn_source inn 50" \
         "vrst rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 100e-12}] 0)"]
     dict for {pin level} [trim_levels $codes $supply] {
@@ -71,6 +90,14 @@ proc encoder_deck {title header codes supply input_p input_n release analysis} {
         "xload_inc inc vdd 0 delay_line_input" "xload_dec dec vdd 0 delay_line_input" \
         ".control" "set num_threads=1" {*}$analysis ".endc" ".end"
     return [join $lines \n]
+}
+
+# A short tone run of the encoder that writes its inc and dec
+proc short_deck {name header codes supply tones dc release stop} {
+    global max_step
+    write_file $name.sp [encoder_deck "encoder, $name" $header $codes $supply [input_sources $tones $dc] \
+        $release [list "save v(inc) v(dec)" "tran 0.2n $stop 0 $max_step" "echo \"${name}_done = 1\"" \
+        "wrdata $name.txt v(inc) v(dec)"]]
 }
 
 # A block bench run beside the encoder, with the models and cells of a corner. Each entry of
@@ -90,13 +117,12 @@ proc block_deck {title header bench {parameters {}}} {
 # dc calibration runs of the encoder at a set of codes
 proc write_calibration {prefix header codes supply} {
     global calibration_inputs calibration_release calibration_stop max_step
-    set cm 0.8
     set names {}
     set index 0
     foreach v $calibration_inputs {
         lappend names $prefix$index
         write_file $prefix$index.sp [encoder_deck "encoder, dc input $v V" $header $codes $supply \
-            [expr {$cm + $v / 2.0}] [expr {$cm - $v / 2.0}] $calibration_release [list \
+            [input_sources {} $v] $calibration_release [list \
             "save v(inc) v(dec)" "tran 0.2n $calibration_stop 0 $max_step" "echo \"cal_done = 1\"" \
             "wrdata $prefix$index.txt v(inc) v(dec)"]]
         incr index
@@ -195,10 +221,9 @@ puts "trim_gmos = [dict get $codes gmos]"
 
 # The corner's own runs with the codes held. Where the corner is the search conditions and the
 # codes stayed nominal, the search's calibration runs are this corner's too.
-set cm 0.8
-set half [expr {$tone_amplitude / 2.0}]
+set tone [list $tone_amplitude $tone_frequency 0]
 write_file main.sp [encoder_deck "encoder, full-scale tone" $header $codes $vdd \
-    "sin($cm $half $tone_frequency 0 0 0)" "sin($cm [expr {-$half}] $tone_frequency 0 0 0)" $release [list \
+    [input_sources [list $tone] 0] $release [list \
     "save v(inc) v(dec) i(vdd) v(xdut.th_p) v(xdut.th_n) v(xdut.tho_p) v(xdut.tho_n)" \
     "tran 0.2n $stop 0 $max_step" \
     "meas tran supply_current avg i(vdd) from=$release to=$stop" \
@@ -215,6 +240,20 @@ write_file comparator.sp [block_deck "comparator for its hysteresis" $header com
 write_file lead.sp [block_deck "loaded integrator output for Ctot and the lead" $header lead.spice \
     [dict create rz1 $rz1 rz0 $rz0]]
 set runs [list main gm comparator lead]
+
+# Review cases at typical, each a short run against the model: rst released off the input's peak
+# with a 2 mV input offset, and two tones in phase whose reversals fall inside the hysteresis bands.
+set review [expr {$env(SIGNOFF_CORNER) eq "typical"}]
+set review_length 2e-6
+set reset_release 0.6e-6
+set reset_dc 0.002
+set two_tones {{0.1 500e3 0} {0.1055 1.5e6 0}}
+if {$review} {
+    short_deck reset $header $codes $vdd [list $tone] $reset_dc $reset_release \
+        [expr {$reset_release + $review_length}]
+    short_deck two_tone $header $codes $vdd $two_tones 0 $release [expr {$release + $review_length}]
+    lappend runs reset two_tone
+}
 set same_codes [expr {[dict get $codes vctrim] == [dict get $nominal vctrim]
     && [dict get $codes rztrim] == [dict get $nominal rztrim] && [dict get $codes gmos] == [dict get $nominal gmos]}]
 if {$env(SIGNOFF_TEMP) == 27 && $vdd == $search_supply && $same_codes} {
@@ -280,6 +319,62 @@ foreach step {-0.004 -0.002 0.0 0.002 0.004} {
 }
 measure::write_tokens model.tokens $model_tokens $stop
 
+# review cases against the model at the same parameters
+proc review_tokens {name parameters} {
+    global vdd
+    set stop [dict get $parameters stop]
+    log_value [log_text $name] ${name}_done
+    set tokens [measure::read_wrdata $name.txt [expr {$vdd / 2.0}] $stop]
+    set model_tokens [measure::run_model $parameters]
+    measure::write_tokens $name.tokens $tokens $stop
+    measure::write_tokens $name.model.tokens $model_tokens $stop
+    return [list $tokens $model_tokens]
+}
+set review_figures {}
+if {$review} {
+    set reset_parameters [dict replace $parameters dc $reset_dc release $reset_release \
+        stop [expr {$reset_release + $review_length}]]
+    lassign [review_tokens reset $reset_parameters] tokens_r model_r
+    dict set review_figures review_reset_sign_errors [measure::sign_errors $tokens_r $model_r 12]
+    dict set review_figures review_reset_count_error_tokens \
+        [measure::count_error_tokens $tokens_r $model_r $reset_release [dict get $reset_parameters stop]]
+
+    set two_tone_parameters [dict replace $parameters tone $two_tones stop [expr {$release + $review_length}]]
+    lassign [review_tokens two_tone $two_tone_parameters] tokens_t model_t
+    dict set review_figures review_two_tone_count_error_tokens \
+        [measure::count_error_tokens $tokens_t $model_t $release [dict get $two_tone_parameters stop]]
+
+    # The graze run takes the tone amplitude nearest full scale, within 3%, at which the model's
+    # overflow comparator acts in the short record, and then runs the transistors there.
+    set graze_scale ""
+    set steps {0}
+    for {set step 1} {$step <= 30} {incr step} {
+        lappend steps $step [expr {-$step}]
+    }
+    foreach step $steps {
+        set scale [expr {1.0 + 0.001 * $step}]
+        set graze_parameters [dict replace $parameters \
+            tone [list [list [expr {$tone_amplitude * $scale}] $tone_frequency 0]] \
+            stop [expr {$release + $review_length}]]
+        measure::run_model $graze_parameters summary
+        if {[dict get $summary largest_u] >= [dict get $parameters vco]} {
+            set graze_scale $scale
+            break
+        }
+    }
+    if {$graze_scale eq ""} {
+        puts stderr "encoder: the model's overflow comparator acts nowhere within 3% of full scale"
+        exit 1
+    }
+    short_deck graze $header $codes $vdd [dict get $graze_parameters tone] 0 $release \
+        [dict get $graze_parameters stop]
+    simulate_or_stop graze
+    lassign [review_tokens graze $graze_parameters] tokens_g model_g
+    dict set review_figures review_graze_scale $graze_scale
+    dict set review_figures review_graze_count_error_tokens \
+        [measure::count_error_tokens $tokens_g $model_g $release [dict get $graze_parameters stop]]
+}
+
 # transistor tokens and the comparison
 set tokens [measure::read_wrdata main.txt [expr {$vdd / 2.0}] $stop]
 measure::write_tokens transistor.tokens $tokens $stop
@@ -309,3 +404,6 @@ puts [format "count_total_error_pct = %.3f" $total_error]
 puts [format "sndr_db = %.2f" $sndr]
 puts [format "power_uw = %.1f" $power_uw]
 puts [format "model_gap_db = %.2f" [expr {abs($model_sndr - $sndr)}]]
+dict for {name value} $review_figures {
+    puts "$name = $value"
+}

@@ -163,3 +163,17 @@ proc ::measure::dynamic_range_db {sndr_command full_scale args} {
     }
     return [expr {-$good}]
 }
+
+# Signs of the first count tokens of a run against the model's: each token whose sign differs, or
+# that one run lacks, is one error.
+proc ::measure::sign_errors {tokens model_tokens count} {
+    set errors 0
+    for {set index 0} {$index < $count} {incr index} {
+        set token [lindex $tokens $index]
+        set model_token [lindex $model_tokens $index]
+        if {$token eq "" || $model_token eq "" || [lindex $token 1] != [lindex $model_token 1]} {
+            incr errors
+        }
+    }
+    return $errors
+}

@@ -222,4 +222,20 @@ test dr-never-falls {a curve that never falls below 0 dB fails} -body {
     measure::dynamic_range_db {law 1e-12} 0.2 -floor 60
 } -returnCodes error -match glob -result {*stays at 0 dB or above*}
 
+test signs-same {the same signs give no error} -body {
+    measure::sign_errors {{1e-6 1} {2e-6 -1} {3e-6 1}} {{1.1e-6 1} {2.1e-6 -1} {3.1e-6 1}} 3
+} -result 0
+
+test signs-flipped {every token of the opposite sign counts} -body {
+    measure::sign_errors {{1e-6 -1} {2e-6 1} {3e-6 1}} {{1e-6 1} {2e-6 -1} {3e-6 1}} 3
+} -result 2
+
+test signs-missing {a token that one run lacks counts} -body {
+    measure::sign_errors {{1e-6 1}} {{1e-6 1} {2e-6 -1} {3e-6 1}} 3
+} -result 2
+
+test signs-beyond {tokens after the first count are not read} -body {
+    measure::sign_errors {{1e-6 1} {2e-6 1}} {{1e-6 1} {2e-6 -1}} 1
+} -result 0
+
 cleanupTests
