@@ -3,9 +3,11 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/encoder.toml
 MODEL   := build/model/encoder_model.vvp
+DRAWN   := chopper router
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PARAMS  ?= tests/cases/typical.params
 
-.PHONY: all model test tcltest signoff encoder plateau graze two-tone stop-cut clean
+.PHONY: all model test tcltest signoff layout layout-png encoder plateau graze two-tone stop-cut clean
 
 all: model
 
@@ -18,10 +20,23 @@ $(MODEL): model/encoder_model.sv
 tcltest: model
 	tclsh tests/all.tcl
 
-signoff: model
+signoff: model layout
 	$(SIGNOFF) run $(CONFIG)
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 
 test: tcltest signoff
+
+# drawn cells, one Magic script each
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout_$*.log 2>&1 || { cat build/layout_$*.log; exit 1; }
+	test -s $@
+
+# pictures of the drawn cells for the documents
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py $(DRAWN)
 
 # the main job: the transistor encoder at typical, with its tokens and SNDR
 encoder: model

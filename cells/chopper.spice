@@ -14,12 +14,4 @@ XMNC outp sb inn vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.2p ad=1.2p ps=9.2u pd=
 XMPD outn s  inp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
 XMND outn sb inp vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
 
-* wire loads
-CWIP inp  vss 8f
-CWIN inn  vss 8f
-CWOP outp vss 6f
-CWON outn vss 6f
-CWS  s    vss 4f
-CWSB sb   vss 4f
-
 .ends chopper

@@ -26,8 +26,4 @@ XMND4 dm3  sd  vss  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XMPD5 dec  decb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMND5 dec  decb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-CWINC inc vss 3f
-CWDEC dec vss 3f
-
 .ends router

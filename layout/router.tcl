@@ -1,0 +1,146 @@
+# router: token steering by sd, AOI22 and inverter a channel
+
+# Every device sits on one row with its diffusion from y = 0 up and its gate contacts below.
+# Source and drain straps (metal2) rise to the upper channel, gate straps fall to the lower
+# one, and each net has one metal3 track a channel, joined by a metal4 jump where it needs both.
+set pitch 0.42
+set gap 0.5
+
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    paint $layer
+}
+
+proc mos {name type w l nf x drain source gate} {
+    global gap up down
+    set wf [expr {$w / $nf}]
+    box values [snap $x] 0 [snap $x] 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf \
+        topc 1 botc 1 viagate 0 doports 0
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set dy [snap [expr {$wf / 2.0 - ($y0 + $y1) / 2.0}]]
+    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    select clear
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set finger [expr {$l + 0.38}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [expr {$i % 2 ? $source : $drain}]
+        lappend up($net) [list [expr {$cx + ($i - $nf / 2.0) * $finger}] [expr {$wf / 2.0}]]
+    }
+
+    # gate pads: a metal1 bar over each row of them. The lower one is deep, so its via1 and
+    # strap stay 0.21 um clear of the source and drain stubs.
+    set g0 [expr {$cx - ($nf - 1) / 2.0 * $finger}]
+    set g1 [expr {$g0 + ($nf - 1) * $finger}]
+    set half [expr {max(0.3, $l / 2.0 - 0.02)}]
+    rect metal1 [expr {$g0 - $half}] [expr {$wf + 0.14}] [expr {$g1 + $half}] [expr {$wf + 0.3}]
+    rect metal1 [expr {$g0 - $half}] -0.55 [expr {$g1 + $half}] -0.14
+    rect via1 [expr {$g0 - 0.1}] -0.53 [expr {$g0 + 0.1}] -0.33
+    lappend down($gate) [list $g0 -0.43]
+    return [expr {$x1 + $gap}]
+}
+
+# well and substrate tie, 1 um wide
+proc tap {kind x net} {
+    global gap up
+    rect [expr {$kind eq "n" ? "nsd" : "psd"}] $x 0 [expr {$x + 1.0}] 0.6
+    rect metal1 [expr {$x + 0.05}] 0.1 [expr {$x + 0.95}] 0.5
+    rect [expr {$kind eq "n" ? "nsc" : "psc"}] [expr {$x + 0.15}] 0.22 [expr {$x + 0.85}] 0.38
+    rect via1 [expr {$x + 0.4}] 0.2 [expr {$x + 0.6}] 0.4
+    lappend up($net) [list [expr {$x + 0.5}] 0.3]
+    return [expr {$x + 1.0 + $gap}]
+}
+
+# one channel a side: a metal3 track a net, metal2 straps from the pins, via2 where they meet
+proc channel {side y0 nets} {
+    global pitch track reach
+    upvar #0 $side pins
+    set k 0
+    foreach net $nets {
+        set y [expr {$side eq "up" ? $y0 + $k * $pitch : $y0 - $k * $pitch}]
+        set track($side,$net) $y
+        foreach pin $pins($net) {
+            lassign $pin x yp
+            lassign [lsort -real [list [expr {$yp - 0.15}] [expr {$yp + 0.15}] \
+                [expr {$y - 0.15}] [expr {$y + 0.15}]]] ya - - yb
+            rect metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
+            rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            lappend reach($side,$net) $x
+        }
+        incr k
+    }
+}
+
+# a metal4 jump at the first gate of each net that has pins in both channels
+proc jumps {} {
+    global up down track reach
+    foreach net [array names down] {
+        if {![info exists up($net)]} continue
+        set x [lindex $down($net) 0 0]
+        set ya $track(down,$net)
+        set yb $track(up,$net)
+        rect metal4 [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yb + 0.15}]
+        rect via3 [expr {$x - 0.1}] [expr {$ya - 0.1}] [expr {$x + 0.1}] [expr {$ya + 0.1}]
+        rect via3 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
+        lappend reach(up,$net) $x
+    }
+}
+
+# tracks over their reach, at least 0.8 um long for M3.d, ports labelled on them
+proc tracks {ports} {
+    global track reach
+    foreach key [array names track] {
+        lassign [split $key ,] side net
+        set y $track($key)
+        set xa [tcl::mathfunc::min {*}$reach($key)]
+        set xb [expr {max([tcl::mathfunc::max {*}$reach($key)], $xa + 0.4)}]
+        rect metal3 [expr {$xa - 0.2}] [expr {$y - 0.1}] [expr {$xb + 0.2}] [expr {$y + 0.1}]
+        if {$net in $ports && ($side eq "up" || ![info exists track(up,$net)])} {
+            box values [snap $xa] [snap [expr {$y - 0.1}]] [snap [expr {$xa + 0.2}]] [snap [expr {$y + 0.1}]]
+            label $net c metal3
+        }
+    }
+}
+
+load router -silent
+
+# devices
+set x 0
+set x [tap n $x vdd]
+set x [mos XMPI1 pmos 2 0.13 1 $x im1 vdd p]
+set x [mos XMPI2 pmos 2 0.13 1 $x im1 vdd sd]
+set x [mos XMPI3 pmos 2 0.13 1 $x incb im1 n]
+set x [mos XMPI4 pmos 2 0.13 1 $x incb im1 sdb]
+set x [mos XMPI5 pmos 2 0.13 1 $x inc vdd incb]
+set x [mos XMPD1 pmos 2 0.13 1 $x dm1 vdd p]
+set x [mos XMPD2 pmos 2 0.13 1 $x dm1 vdd sdb]
+set x [mos XMPD3 pmos 2 0.13 1 $x decb dm1 n]
+set x [mos XMPD4 pmos 2 0.13 1 $x decb dm1 sd]
+set x [mos XMPD5 pmos 2 0.13 1 $x dec vdd decb]
+rect nwell -0.4 -0.8 [expr {$x - $gap + 0.1}] 2.7
+set x [expr {$x + 0.3}]
+set x [tap p $x vss]
+set x [mos XMNI1 nmos 1 0.13 1 $x incb im2 p]
+set x [mos XMNI2 nmos 1 0.13 1 $x im2 vss sd]
+set x [mos XMNI3 nmos 1 0.13 1 $x incb im3 n]
+set x [mos XMNI4 nmos 1 0.13 1 $x im3 vss sdb]
+set x [mos XMNI5 nmos 1 0.13 1 $x inc vss incb]
+set x [mos XMND1 nmos 1 0.13 1 $x decb dm2 p]
+set x [mos XMND2 nmos 1 0.13 1 $x dm2 vss sdb]
+set x [mos XMND3 nmos 1 0.13 1 $x decb dm3 n]
+set x [mos XMND4 nmos 1 0.13 1 $x dm3 vss sd]
+set x [mos XMND5 nmos 1 0.13 1 $x dec vss decb]
+
+# wiring
+channel up 3.2 {vdd im1 incb inc im2 im3 dm1 decb dec dm2 dm3 vss}
+channel down -1.0 {p n sd sdb incb decb}
+jumps
+tracks {p n sd sdb inc dec vdd vss}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/router.gds
+quit -noprompt
