@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/encoder.toml
 MODEL   := build/model/encoder_model.vvp
-DRAWN   := chopper router
+DRAWN   := chopper router toggle
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PARAMS  ?= tests/cases/typical.params
 

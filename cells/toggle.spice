@@ -96,41 +96,4 @@ XMNCS s  sqb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd
 XMPCB sb sq  vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 XMNCB sb sq  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 
-* wire loads
-CWRB  rstb   vss 2f
-CWC1M c1m    vss 2f
-CWC1L c1late vss 2f
-CWO1M o1m    vss 2f
-CWO1L o1late vss 2f
-CWC2M c2m    vss 2f
-CWC2L c2late vss 2f
-CWO2M o2m    vss 2f
-CWO2L o2late vss 2f
-CWPPU ppu    vss 2f
-CWPC  pc     vss 2f
-CWPO  po     vss 2f
-CWPB  pb     vss 3f
-CWP   p      vss 3f
-CWNPU npu    vss 2f
-CWNC  nc     vss 2f
-CWNO  no     vss 2f
-CWNB  nb     vss 3f
-CWN   n      vss 3f
-CWE   e      vss 3f
-CWEM  em     vss 2f
-CWEB  eb     vss 3f
-CWSFP sfp    vss 2f
-CWSFN sfn    vss 2f
-CWSKP skp    vss 2f
-CWSKN skn    vss 2f
-CWSN  sq     vss 3f
-CWSNB sqb    vss 3f
-CWSBM sbm    vss 2f
-CWDFP dfp    vss 2f
-CWDFN dfn    vss 2f
-CWDKP dkp    vss 2f
-CWDKN dkn    vss 2f
-CWSD  sd     vss 3f
-CWSDB sdb    vss 3f
-
 .ends toggle

@@ -1,8 +1,9 @@
 # chopper: four crossed transmission gates in one row
 
 # Every device sits on one row with its diffusion from y = 0 up and its gate contacts below.
-# Source and drain straps (metal2) rise to the upper channel, gate straps fall to the lower
-# one, and each net has one metal3 track a channel, joined by a metal4 jump where it needs both.
+# Source and drain straps (metal2) rise to the upper channel and gate straps fall to the lower
+# one. A net has one metal3 track in each channel it needs, the two joined by a metal4 jump,
+# and nets that do not overlap may share a row.
 set pitch 0.42
 set gap 0.5
 
@@ -28,7 +29,13 @@ proc mos {name type w l nf x drain source gate} {
     set finger [expr {$l + 0.38}]
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i % 2 ? $source : $drain}]
-        lappend up($net) [list [expr {$cx + ($i - $nf / 2.0) * $finger}] [expr {$wf / 2.0}]]
+        set sx [expr {$cx + ($i - $nf / 2.0) * $finger}]
+        lappend up($net) [list $sx [expr {$wf / 2.0}]]
+
+        # a narrow finger's contact metal is under M1.d, so it is widened along the row
+        if {$wf < 0.45} {
+            rect metal1 [expr {$sx - 0.22}] [expr {$wf / 2.0 - 0.105}] [expr {$sx + 0.22}] [expr {$wf / 2.0 + 0.105}]
+        }
     }
 
     # gate pads: a metal1 bar over each row of them. The lower one is deep, so its via1 and
@@ -54,32 +61,45 @@ proc tap {kind x net} {
     return [expr {$x + 1.0 + $gap}]
 }
 
-# one channel a side: a metal3 track a net, metal2 straps from the pins, via2 where they meet
-proc channel {side y0 nets} {
+# n-well over a PMOS group from its tap, and the spacing to the NMOS that follow
+proc well {x0 x h} {
+    global gap
+    rect nwell [expr {$x0 - 0.4}] -0.8 [expr {$x - $gap + 0.3}] [expr {$h + 0.7}]
+    return [expr {$x + 0.5}]
+}
+
+# one channel a side, a metal3 track a row, metal2 straps from the pins, via2 where they meet
+proc channel {side y0 rows} {
     global pitch track reach
     upvar #0 $side pins
     set k 0
-    foreach net $nets {
+    foreach row $rows {
         set y [expr {$side eq "up" ? $y0 + $k * $pitch : $y0 - $k * $pitch}]
-        set track($side,$net) $y
-        foreach pin $pins($net) {
-            lassign $pin x yp
-            lassign [lsort -real [list [expr {$yp - 0.15}] [expr {$yp + 0.15}] \
-                [expr {$y - 0.15}] [expr {$y + 0.15}]]] ya - - yb
-            rect metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
-            rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-            lappend reach($side,$net) $x
+        foreach net $row {
+            set track($side,$net) $y
+            foreach pin $pins($net) {
+                lassign $pin x yp
+                lassign [lsort -real [list [expr {$yp - 0.15}] [expr {$yp + 0.15}] \
+                    [expr {$y - 0.15}] [expr {$y + 0.15}]]] ya - - yb
+                rect metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
+                rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+                lappend reach($side,$net) $x
+            }
         }
         incr k
     }
 }
 
-# a metal4 jump at the first gate of each net that has pins in both channels
+# a metal4 jump for each net with pins in both channels, at its gate nearest the drains
 proc jumps {} {
     global up down track reach
     foreach net [array names down] {
         if {![info exists up($net)]} continue
-        set x [lindex $down($net) 0 0]
+        set xs [lmap pin $up($net) {lindex $pin 0}]
+        set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set x [lindex [lsort -real -command [list apply {{mid a b} {
+            expr {abs($a - $mid) < abs($b - $mid) ? -1 : 1}}} $mid] \
+            [lmap pin $down($net) {lindex $pin 0}]] 0]
         set ya $track(down,$net)
         set yb $track(up,$net)
         rect metal4 [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yb + 0.15}]
@@ -92,14 +112,21 @@ proc jumps {} {
 # tracks over their reach, at least 0.8 um long for M3.d, ports labelled on them
 proc tracks {ports} {
     global track reach
-    foreach key [array names track] {
+    foreach key [lsort [array names track]] {
         lassign [split $key ,] side net
         set y $track($key)
-        set xa [tcl::mathfunc::min {*}$reach($key)]
-        set xb [expr {max([tcl::mathfunc::max {*}$reach($key)], $xa + 0.4)}]
-        rect metal3 [expr {$xa - 0.2}] [expr {$y - 0.1}] [expr {$xb + 0.2}] [expr {$y + 0.1}]
+        set xa [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.2}]
+        set xb [expr {max([tcl::mathfunc::max {*}$reach($key)] + 0.2, $xa + 0.8)}]
+        lappend taken($side,$y) $net [list $xa $xb]
+        foreach {other span} $taken($side,$y) {
+            lassign $span oa ob
+            if {$other ne $net && $xa < $ob + 0.21 && $oa < $xb + 0.21} {
+                error "$net runs into $other on $side row $y"
+            }
+        }
+        rect metal3 $xa [expr {$y - 0.1}] $xb [expr {$y + 0.1}]
         if {$net in $ports && ($side eq "up" || ![info exists track(up,$net)])} {
-            box values [snap $xa] [snap [expr {$y - 0.1}]] [snap [expr {$xa + 0.2}]] [snap [expr {$y + 0.1}]]
+            box values [snap [expr {$xa + 0.2}]] [snap [expr {$y - 0.1}]] [snap [expr {$xa + 0.4}]] [snap [expr {$y + 0.1}]]
             label $net c metal3
         }
     }
@@ -110,13 +137,11 @@ load chopper -silent
 # devices
 set x 0
 set x [tap n $x vdd]
-set well0 -0.4
 set x [mos XMPA pmos 16 0.13 4 $x outp inp sb]
 set x [mos XMPB pmos 16 0.13 4 $x outn inn sb]
 set x [mos XMPC pmos 16 0.13 4 $x outp inn s]
 set x [mos XMPD pmos 16 0.13 4 $x outn inp s]
-rect nwell $well0 -0.8 [expr {$x - $gap + 0.1}] 4.7
-set x [expr {$x + 0.3}]
+set x [well 0 $x 4]
 set x [tap p $x vss]
 set x [mos XMNA nmos 4 0.13 2 $x outp inp s]
 set x [mos XMNB nmos 4 0.13 2 $x outn inn s]
