@@ -31,8 +31,9 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	$(MAGIC) $< > build/layout_$*.log 2>&1 || { cat build/layout_$*.log; exit 1; }
-	test -s $@
+	rm -f $@
+	$(MAGIC) $< > build/layout_$*.log 2>&1
+	@if grep -q "^Error" build/layout_$*.log || test ! -s $@; then cat build/layout_$*.log; exit 1; fi
 
 # pictures of the drawn cells for the documents
 layout-png: layout

@@ -16,7 +16,7 @@ proc rect {layer x0 y0 x1 y1} {
 
 proc mos {name type w l nf x drain source gate} {
     global gap up down
-    set wf [expr {$w / $nf}]
+    set wf [expr {double($w) / $nf}]
     box values [snap $x] 0 [snap $x] 0
     magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf \
         topc 1 botc 1 viagate 0 doports 0

@@ -1,9 +1,9 @@
 # toggle: edge detectors, s and sd latch pair, chopper drivers
 
-# Every device sits on one row with its diffusion from y = 0 up and its gate contacts below.
-# Source and drain straps (metal2) rise to the upper channel and gate straps fall to the lower
-# one. A net has one metal3 track in each channel it needs, the two joined by a metal4 jump,
-# and nets that do not overlap may share a row.
+# A PMOS row on top and an NMOS row below it, with the groups side by side in the order of the
+# signal path. Metal3 tracks run in four channels: PMOS sources and drains above the PMOS row,
+# PMOS gates and then NMOS gates between the rows, NMOS sources and drains below the NMOS row.
+# Metal2 straps join the pins to the tracks and one metal4 jump joins the tracks of a net.
 set pitch 0.42
 set gap 0.5
 
@@ -14,98 +14,162 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# channels, nearest row to the devices first; {} leaves a row empty
+set rows(sdP) {
+    {pb sq} {c1m ppu skp dfp} {e s} {o1m npu sfp dkp} {nb sqb} {c2m p} {eb sb sdb} {o2m n}
+    {c1late sd} o1late c2late o2late rstb vdd
+}
+set rows(gP) {
+    {c1 e} {rst sdb} {pb sq} o1 {nb sqb} o2 {c2 eb} {} {c1late sd} o1late c2late o2late rstb
+}
+set rows(gN) $rows(gP)
+set rows(sdN) {
+    {pb sq} {pc em skn dfn} {e s} {po sfn dkn} {nb sqb} {nc sbm} {eb sb sdb} no
+    {c1late sd} p n o1late c2late o2late rstb vss
+}
+
+# row heights: PMOS diffusion from 0 up, NMOS diffusion from yn down
+set top(sdP) 3.6
+set top(gP) -1.0
+set yn [expr {-2.0 - ([llength $rows(gP)] + [llength $rows(gN)] - 1) * $pitch}]
+set top(gN) [expr {$yn + 1.0}]
+set top(sdN) [expr {$yn - 2.6}]
+array set dir {sdP 1 gP -1 gN 1 sdN -1}
+
+# a device from the kit's generator, gate contacts only on the side facing the other row
 proc mos {name type w l nf x drain source gate} {
-    global gap up down
-    set wf [expr {$w / $nf}]
-    box values [snap $x] 0 [snap $x] 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf \
-        topc 1 botc 1 viagate 0 doports 0
+    global gap pins yn
+    set wf [expr {double($w) / $nf}]
+    if {$type eq "pmos"} {
+        set pads {topc 0 botc 1}
+        set yc [expr {$wf / 2.0}]
+        set row P
+        set near 0.0
+        set side -1
+    } else {
+        set pads {topc 1 botc 0}
+        set yc [expr {$yn - $wf / 2.0}]
+        set row N
+        set near $yn
+        set side 1
+    }
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $wf l $l nf $nf \
+        {*}$pads viagate 0 viasrc 0 viadrn 0 doports 0]
+
+    # the generator centres the cell between the poly ends, 0.095 um off the diffusion
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap [expr {$yc + $side * 0.095}]]um
+    identify $name
     select cell $name
     lassign [box values] x0 y0 x1 y1
-    set dy [snap [expr {$wf / 2.0 - ($y0 + $y1) / 2.0}]]
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    move e [snap [expr {$x - $x0}]]
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
     select clear
     set cx [expr {($x0 + $x1) / 2.0}]
     set finger [expr {$l + 0.38}]
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i % 2 ? $source : $drain}]
         set sx [expr {$cx + ($i - $nf / 2.0) * $finger}]
-        lappend up($net) [list $sx [expr {$wf / 2.0}]]
 
         # a narrow finger's contact metal is under M1.d, so it is widened along the row
         if {$wf < 0.45} {
-            rect metal1 [expr {$sx - 0.22}] [expr {$wf / 2.0 - 0.105}] [expr {$sx + 0.22}] [expr {$wf / 2.0 + 0.105}]
+            rect metal1 [expr {$sx - 0.22}] [expr {$yc - 0.105}] [expr {$sx + 0.22}] [expr {$yc + 0.105}]
         }
+
+        # via1 at the outer end of the contact metal only, which keeps the metal2 short
+        set yv [expr {$yc - $side * max(0.0, $wf / 2.0 - 0.22)}]
+        rect via1 [expr {$sx - 0.1}] [expr {$yv - 0.1}] [expr {$sx + 0.1}] [expr {$yv + 0.1}]
+        lappend pins(sd$row,$net) [list $sx $yv]
     }
 
-    # gate pads: a metal1 bar over each row of them. The lower one is deep, so its via1 and
-    # strap stay 0.21 um clear of the source and drain stubs.
+    # gate pads: one metal1 bar over them, deep enough that its via1 and strap stay 0.21 um
+    # clear of the source and drain contacts
     set g0 [expr {$cx - ($nf - 1) / 2.0 * $finger}]
     set g1 [expr {$g0 + ($nf - 1) * $finger}]
     set half [expr {max(0.3, $l / 2.0 - 0.02)}]
-    rect metal1 [expr {$g0 - $half}] [expr {$wf + 0.14}] [expr {$g1 + $half}] [expr {$wf + 0.3}]
-    rect metal1 [expr {$g0 - $half}] -0.55 [expr {$g1 + $half}] -0.14
-    rect via1 [expr {$g0 - 0.1}] -0.53 [expr {$g0 + 0.1}] -0.33
-    lappend down($gate) [list $g0 -0.43]
+    set s $side
+    rect metal1 [expr {$g0 - $half}] [expr {$near + $s * 0.14}] [expr {$g1 + $half}] [expr {$near + $s * 0.55}]
+    rect via1 [expr {$g0 - 0.1}] [expr {$near + $s * 0.33}] [expr {$g0 + 0.1}] [expr {$near + $s * 0.53}]
+    lappend pins(g$row,$gate) [list $g0 [expr {$near + $s * 0.43}]]
     return [expr {$x1 + $gap}]
 }
 
-# well and substrate tie, 1 um wide
-proc tap {kind x net} {
-    global gap up
-    rect [expr {$kind eq "n" ? "nsd" : "psd"}] $x 0 [expr {$x + 1.0}] 0.6
-    rect metal1 [expr {$x + 0.05}] 0.1 [expr {$x + 0.95}] 0.5
-    rect [expr {$kind eq "n" ? "nsc" : "psc"}] [expr {$x + 0.15}] 0.22 [expr {$x + 0.85}] 0.38
-    rect via1 [expr {$x + 0.4}] 0.2 [expr {$x + 0.6}] 0.4
-    lappend up($net) [list [expr {$x + 0.5}] 0.3]
+# well and substrate ties, 1 um wide, at the start of a group
+proc taps {x} {
+    global gap pins yn
+    foreach {diff cont y0 net row} [list nsd nsc 0.0 vdd P psd psc [expr {$yn - 0.6}] vss N] {
+        rect $diff $x $y0 [expr {$x + 1.0}] [expr {$y0 + 0.6}]
+        rect metal1 [expr {$x + 0.05}] [expr {$y0 + 0.1}] [expr {$x + 0.95}] [expr {$y0 + 0.5}]
+        rect $cont [expr {$x + 0.15}] [expr {$y0 + 0.22}] [expr {$x + 0.85}] [expr {$y0 + 0.38}]
+        rect via1 [expr {$x + 0.4}] [expr {$y0 + 0.2}] [expr {$x + 0.6}] [expr {$y0 + 0.4}]
+        lappend pins(sd$row,$net) [list [expr {$x + 0.5}] [expr {$y0 + 0.3}]]
+    }
     return [expr {$x + 1.0 + $gap}]
 }
 
-# n-well over a PMOS group from its tap, and the spacing to the NMOS that follow
-proc well {x0 x h} {
-    global gap
-    rect nwell [expr {$x0 - 0.4}] -0.8 [expr {$x - $gap + 0.3}] [expr {$h + 0.7}]
-    return [expr {$x + 0.5}]
-}
-
-# one channel a side, a metal3 track a row, metal2 straps from the pins, via2 where they meet
-proc channel {side y0 rows} {
-    global pitch track reach
-    upvar #0 $side pins
+# straps from the pins to their rows, via2 where they meet
+proc channel {name} {
+    global pitch pins rows top dir track reach
     set k 0
-    foreach row $rows {
-        set y [expr {$side eq "up" ? $y0 + $k * $pitch : $y0 - $k * $pitch}]
+    foreach row $rows($name) {
+        set y [expr {$top($name) + $dir($name) * $k * $pitch}]
         foreach net $row {
-            set track($side,$net) $y
-            foreach pin $pins($net) {
+            set track($name,$net) $y
+            foreach pin $pins($name,$net) {
                 lassign $pin x yp
                 lassign [lsort -real [list [expr {$yp - 0.15}] [expr {$yp + 0.15}] \
                     [expr {$y - 0.15}] [expr {$y + 0.15}]]] ya - - yb
                 rect metal2 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
                 rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-                lappend reach($side,$net) $x
+                lappend reach($name,$net) $x
             }
         }
         incr k
     }
 }
 
-# a metal4 jump for each net with pins in both channels, at its gate nearest the drains
+# one metal4 jump a net through all its tracks, at the pin that lengthens its tracks least
+# and that no other jump is near
 proc jumps {} {
-    global up down track reach
-    foreach net [array names down] {
-        if {![info exists up($net)]} continue
-        set xs [lmap pin $up($net) {lindex $pin 0}]
-        set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        set x [lindex [lsort -real -command [list apply {{mid a b} {
-            expr {abs($a - $mid) < abs($b - $mid) ? -1 : 1}}} $mid] \
-            [lmap pin $down($net) {lindex $pin 0}]] 0]
-        set ya $track(down,$net)
-        set yb $track(up,$net)
+    global pins track reach
+    set placed {}
+    foreach net [lsort -unique [lmap key [array names track] {lindex [split $key ,] 1}]] {
+        set keys [array names track *,$net]
+        if {[llength $keys] < 2} continue
+        set ys [lmap key $keys {set track($key)}]
+        set ya [tcl::mathfunc::min {*}$ys]
+        set yb [tcl::mathfunc::max {*}$ys]
+        set xs {}
+        foreach key $keys { foreach pin $pins($key) { lappend xs [lindex $pin 0] } }
+        set order {}
+        foreach x $xs {
+            set cost 0.0
+            foreach key $keys {
+                set span [lmap pin $pins($key) {lindex $pin 0}]
+                set cost [expr {$cost + max(0.0, $x - [tcl::mathfunc::max {*}$span]) \
+                    + max(0.0, [tcl::mathfunc::min {*}$span] - $x)}]
+            }
+            lappend order [list $cost $x]
+        }
+        set order [lsort -real -index 0 $order]
+        set x ""
+        foreach candidate $order {
+            set free 1
+            foreach jump $placed {
+                lassign $jump xj ja jb
+                if {abs([lindex $candidate 1] - $xj) < 1.6 && $ya < $jb + 0.5 && $ja < $yb + 0.5} { set free 0 }
+            }
+            if {$free} { set x [lindex $candidate 1]; break }
+        }
+        if {$x eq ""} { error "no place for the jump of $net" }
+        lappend placed [list $x $ya $yb]
         rect metal4 [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yb + 0.15}]
-        rect via3 [expr {$x - 0.1}] [expr {$ya - 0.1}] [expr {$x + 0.1}] [expr {$ya + 0.1}]
-        rect via3 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
-        lappend reach(up,$net) $x
+        foreach key $keys {
+            set y $track($key)
+            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            lappend reach($key) $x
+        }
     }
 }
 
@@ -113,19 +177,20 @@ proc jumps {} {
 proc tracks {ports} {
     global track reach
     foreach key [lsort [array names track]] {
-        lassign [split $key ,] side net
+        lassign [split $key ,] name net
         set y $track($key)
         set xa [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.2}]
         set xb [expr {max([tcl::mathfunc::max {*}$reach($key)] + 0.2, $xa + 0.8)}]
-        lappend taken($side,$y) $net [list $xa $xb]
-        foreach {other span} $taken($side,$y) {
+        lappend taken($name,$y) $net [list $xa $xb]
+        foreach {other span} $taken($name,$y) {
             lassign $span oa ob
             if {$other ne $net && $xa < $ob + 0.21 && $oa < $xb + 0.21} {
-                error "$net runs into $other on $side row $y"
+                error "$net runs into $other on $name row $y"
             }
         }
         rect metal3 $xa [expr {$y - 0.1}] $xb [expr {$y + 0.1}]
-        if {$net in $ports && ($side eq "up" || ![info exists track(up,$net)])} {
+        if {$net in $ports && ![info exists labelled($net)]} {
+            set labelled($net) 1
             box values [snap [expr {$xa + 0.2}]] [snap [expr {$y - 0.1}]] [snap [expr {$xa + 0.4}]] [snap [expr {$y + 0.1}]]
             label $net c metal3
         }
@@ -134,126 +199,105 @@ proc tracks {ports} {
 
 load toggle -silent
 
-# reset inverter and the delayed inverse of each input
-set x 0
-set x0 $x
-set x [tap n $x vdd]
-set x [mos XMPR   pmos 1 0.13 1 $x rstb vdd rst]
-set x [mos XMPC1A pmos 1 0.13 1 $x c1m vdd c1]
-set x [mos XMPC1B pmos 1 0.13 1 $x c1late c1m rst]
-set x [mos XMPO1A pmos 1 0.13 1 $x o1m vdd o1]
-set x [mos XMPO1B pmos 1 0.13 1 $x o1late o1m rst]
-set x [mos XMPC2A pmos 1 0.13 1 $x c2m vdd c2]
-set x [mos XMPC2B pmos 1 0.13 1 $x c2late c2m rst]
-set x [mos XMPO2A pmos 1 0.13 1 $x o2m vdd o2]
-set x [mos XMPO2B pmos 1 0.13 1 $x o2late o2m rst]
-set x [well $x0 $x 1]
-set x [tap p $x vss]
-set x [mos XMNR   nmos 0.5 0.13 1 $x rstb vss rst]
-set x [mos XMNC1A nmos 0.3 1 1 $x c1late vss c1]
-set x [mos XMNC1B nmos 0.5 0.13 1 $x c1late vss rst]
-set x [mos XMNO1A nmos 0.3 1 1 $x o1late vss o1]
-set x [mos XMNO1B nmos 0.5 0.13 1 $x o1late vss rst]
-set x [mos XMNC2A nmos 0.3 1 1 $x c2late vss c2]
-set x [mos XMNC2B nmos 0.5 0.13 1 $x c2late vss rst]
-set x [mos XMNO2A nmos 0.3 1 1 $x o2late vss o2]
-set x [mos XMNO2B nmos 0.5 0.13 1 $x o2late vss rst]
+# reset inverter and the delayed inverse of each input, c1 and c2 next to the events
+set xp [taps 0]
+set xn $xp
+set xp [mos XMPR   pmos 1 0.13 1 $xp rstb vdd rst]
+set xp [mos XMPO1A pmos 1 0.13 1 $xp o1m vdd o1]
+set xp [mos XMPO1B pmos 1 0.13 1 $xp o1late o1m rst]
+set xp [mos XMPO2A pmos 1 0.13 1 $xp o2m vdd o2]
+set xp [mos XMPO2B pmos 1 0.13 1 $xp o2late o2m rst]
+set xp [mos XMPC1B pmos 1 0.13 1 $xp c1late c1m rst]
+set xp [mos XMPC2B pmos 1 0.13 1 $xp c2late c2m rst]
+set xp [mos XMPC1A pmos 1 0.13 1 $xp c1m vdd c1]
+set xp [mos XMPC2A pmos 1 0.13 1 $xp c2m vdd c2]
+set xn [mos XMNR   nmos 0.5 0.13 1 $xn rstb vss rst]
+set xn [mos XMNO1A nmos 0.3 1 1 $xn o1late vss o1]
+set xn [mos XMNO1B nmos 0.5 0.13 1 $xn o1late vss rst]
+set xn [mos XMNO2A nmos 0.3 1 1 $xn o2late vss o2]
+set xn [mos XMNO2B nmos 0.5 0.13 1 $xn o2late vss rst]
+set xn [mos XMNC1B nmos 0.5 0.13 1 $xn c1late vss rst]
+set xn [mos XMNC2B nmos 0.5 0.13 1 $xn c2late vss rst]
+set xn [mos XMNC1A nmos 0.3 1 1 $xn c1late vss c1]
+set xn [mos XMNC2A nmos 0.3 1 1 $xn c2late vss c2]
 
-# p and n events
-set x0 [expr {$x + 0.5}]
-set x $x0
-set x [tap n $x vdd]
-set x [mos XMPP1 pmos 2 0.13 1 $x ppu vdd c1]
-set x [mos XMPP2 pmos 2 0.13 1 $x ppu vdd c1late]
-set x [mos XMPP3 pmos 2 0.13 1 $x pb ppu o1]
-set x [mos XMPP4 pmos 2 0.13 1 $x pb ppu o1late]
-set x [mos XMPP5 pmos 2 0.13 1 $x p vdd pb]
-set x [mos XMPN1 pmos 2 0.13 1 $x npu vdd c2]
-set x [mos XMPN2 pmos 2 0.13 1 $x npu vdd c2late]
-set x [mos XMPN3 pmos 2 0.13 1 $x nb npu o2]
-set x [mos XMPN4 pmos 2 0.13 1 $x nb npu o2late]
-set x [mos XMPN5 pmos 2 0.13 1 $x n vdd nb]
-set x [well $x0 $x 2]
-set x [tap p $x vss]
-set x [mos XMNP1 nmos 2 0.13 1 $x pb pc c1]
-set x [mos XMNP2 nmos 2 0.13 1 $x pc vss c1late]
-set x [mos XMNP3 nmos 2 0.13 1 $x pb po o1]
-set x [mos XMNP4 nmos 2 0.13 1 $x po vss o1late]
-set x [mos XMNP5 nmos 1 0.13 1 $x p vss pb]
-set x [mos XMNN1 nmos 2 0.13 1 $x nb nc c2]
-set x [mos XMNN2 nmos 2 0.13 1 $x nc vss c2late]
-set x [mos XMNN3 nmos 2 0.13 1 $x nb no o2]
-set x [mos XMNN4 nmos 2 0.13 1 $x no vss o2late]
-set x [mos XMNN5 nmos 1 0.13 1 $x n vss nb]
+# p and n events, the pb and nb pins gathered next to the event gate
+set xp [taps [expr {max($xp, $xn)}]]
+set xn $xp
+set xp [mos XMPP1 pmos 2 0.13 1 $xp ppu vdd c1]
+set xp [mos XMPP2 pmos 2 0.13 1 $xp ppu vdd c1late]
+set xp [mos XMPN1 pmos 2 0.13 1 $xp npu vdd c2]
+set xp [mos XMPN2 pmos 2 0.13 1 $xp npu vdd c2late]
+set xp [mos XMPP3 pmos 2 0.13 1 $xp pb ppu o1]
+set xp [mos XMPP4 pmos 2 0.13 1 $xp pb ppu o1late]
+set xp [mos XMPP5 pmos 2 0.13 1 $xp p vdd pb]
+set xp [mos XMPN3 pmos 2 0.13 1 $xp nb npu o2]
+set xp [mos XMPN4 pmos 2 0.13 1 $xp nb npu o2late]
+set xp [mos XMPN5 pmos 2 0.13 1 $xp n vdd nb]
+set xn [mos XMNP2 nmos 2 0.13 1 $xn pc vss c1late]
+set xn [mos XMNP4 nmos 2 0.13 1 $xn po vss o1late]
+set xn [mos XMNN2 nmos 2 0.13 1 $xn nc vss c2late]
+set xn [mos XMNN4 nmos 2 0.13 1 $xn no vss o2late]
+set xn [mos XMNP1 nmos 2 0.13 1 $xn pb pc c1]
+set xn [mos XMNP3 nmos 2 0.13 1 $xn pb po o1]
+set xn [mos XMNP5 nmos 1 0.13 1 $xn p vss pb]
+set xn [mos XMNN1 nmos 2 0.13 1 $xn nb nc c2]
+set xn [mos XMNN3 nmos 2 0.13 1 $xn nb no o2]
+set xn [mos XMNN5 nmos 1 0.13 1 $xn n vss nb]
 
 # event
-set x0 [expr {$x + 0.5}]
-set x [tap n $x0 vdd]
-set x [mos XMPE1  pmos 3 0.13 1 $x e vdd pb]
-set x [mos XMPE2  pmos 3 0.13 1 $x e vdd nb]
-set x [mos XMPEB  pmos 3 0.13 1 $x eb vdd e]
-set x [well $x0 $x 3]
-set x [tap p $x vss]
-set x [mos XMNE1  nmos 1 0.13 1 $x e em pb]
-set x [mos XMNE2  nmos 1 0.13 1 $x em vss nb]
-set x [mos XMNEB  nmos 2 0.13 1 $x eb vss e]
+set xp [expr {max($xp, $xn)}]
+set xn $xp
+set xp [mos XMPE1  pmos 3 0.13 1 $xp e vdd pb]
+set xp [mos XMPE2  pmos 3 0.13 1 $xp e vdd nb]
+set xp [mos XMPEB  pmos 3 0.13 1 $xp eb vdd e]
+set xn [mos XMNE1  nmos 1 0.13 1 $xn e em pb]
+set xn [mos XMNE2  nmos 1 0.13 1 $xn em vss nb]
+set xn [mos XMNEB  nmos 2 0.13 1 $xn eb vss e]
+
+# sd latch, ahead of the s latch to keep e and eb short
+set xp [taps [expr {max($xp, $xn)}]]
+set xn $xp
+set xp [mos XMPDF1 pmos 1 0.13 1 $xp dfp vdd sqb]
+set xp [mos XMPDF2 pmos 1 0.13 1 $xp sd dfp e]
+set xp [mos XMPDK2 pmos 0.5 0.13 1 $xp sd dkp eb]
+set xp [mos XMPDK1 pmos 0.5 0.13 1 $xp dkp vdd sdb]
+set xp [mos XMPDB  pmos 2 0.13 1 $xp sdb vdd sd]
+set xn [mos XMNDF1 nmos 1 0.13 1 $xn sd dfn eb]
+set xn [mos XMNDF2 nmos 1 0.13 1 $xn dfn vss sqb]
+set xn [mos XMNDK1 nmos 0.5 0.13 1 $xn sd dkn e]
+set xn [mos XMNDK2 nmos 0.5 0.13 1 $xn dkn vss sdb]
+set xn [mos XMNDB  nmos 1 0.13 1 $xn sdb vss sd]
 
 # s latch and sqb
-set x0 [expr {$x + 0.5}]
-set x [tap n $x0 vdd]
-set x [mos XMPSF1 pmos 4 0.13 1 $x sfp vdd sd]
-set x [mos XMPSF2 pmos 4 0.13 1 $x sq sfp eb]
-set x [mos XMPSK2 pmos 0.5 0.13 1 $x sq skp e]
-set x [mos XMPSK1 pmos 0.5 0.13 1 $x skp vdd sqb]
-set x [mos XMPSB1 pmos 3 0.13 1 $x sqb vdd sq]
-set x [mos XMPSB2 pmos 1 0.13 1 $x sqb vdd rstb]
-set x [well $x0 $x 4]
-set x [tap p $x vss]
-set x [mos XMNSF2 nmos 2 0.13 1 $x sfn vss sd]
-set x [mos XMNSF1 nmos 2 0.13 1 $x sq sfn e]
-set x [mos XMNSK1 nmos 0.5 0.13 1 $x sq skn eb]
-set x [mos XMNSK2 nmos 0.5 0.13 1 $x skn vss sqb]
-set x [mos XMNSB1 nmos 4 0.13 1 $x sqb sbm sq]
-set x [mos XMNSB2 nmos 4 0.13 1 $x sbm vss rstb]
+set xp [taps [expr {max($xp, $xn)}]]
+set xn $xp
+set xp [mos XMPSF1 pmos 4 0.13 2 $xp sfp vdd sd]
+set xp [mos XMPSF2 pmos 4 0.13 2 $xp sq sfp eb]
+set xp [mos XMPSK2 pmos 0.5 0.13 1 $xp sq skp e]
+set xp [mos XMPSK1 pmos 0.5 0.13 1 $xp skp vdd sqb]
+set xp [mos XMPSB1 pmos 3 0.13 1 $xp sqb vdd sq]
+set xp [mos XMPSB2 pmos 1 0.13 1 $xp sqb vdd rstb]
+set xn [mos XMNSF2 nmos 2 0.13 1 $xn sfn vss sd]
+set xn [mos XMNSF1 nmos 2 0.13 1 $xn sq sfn e]
+set xn [mos XMNSK1 nmos 0.5 0.13 1 $xn sq skn eb]
+set xn [mos XMNSK2 nmos 0.5 0.13 1 $xn skn vss sqb]
+set xn [mos XMNSB1 nmos 4 0.13 2 $xn sqb sbm sq]
+set xn [mos XMNSB2 nmos 4 0.13 2 $xn sbm vss rstb]
 
 # chopper drivers
-set x0 [expr {$x + 0.5}]
-set x [tap n $x0 vdd]
-set x [mos XMPCS  pmos 8 0.13 2 $x s vdd sqb]
-set x [mos XMPCB  pmos 8 0.13 2 $x sb vdd sq]
-set x [well $x0 $x 4]
-set x [tap p $x vss]
-set x [mos XMNCS  nmos 4 0.13 2 $x s vss sqb]
-set x [mos XMNCB  nmos 4 0.13 2 $x sb vss sq]
+set xp [expr {max($xp, $xn)}]
+set xn $xp
+set xp [mos XMPCS  pmos 8 0.13 4 $xp s vdd sqb]
+set xp [mos XMPCB  pmos 8 0.13 4 $xp sb vdd sq]
+set xn [mos XMNCS  nmos 4 0.13 2 $xn s vss sqb]
+set xn [mos XMNCB  nmos 4 0.13 2 $xn sb vss sq]
 
-# sd latch
-set x0 [expr {$x + 0.5}]
-set x [tap n $x0 vdd]
-set x [mos XMPDF1 pmos 1 0.13 1 $x dfp vdd sqb]
-set x [mos XMPDF2 pmos 1 0.13 1 $x sd dfp e]
-set x [mos XMPDK2 pmos 0.5 0.13 1 $x sd dkp eb]
-set x [mos XMPDK1 pmos 0.5 0.13 1 $x dkp vdd sdb]
-set x [mos XMPDB  pmos 2 0.13 1 $x sdb vdd sd]
-set x [well $x0 $x 2]
-set x [tap p $x vss]
-set x [mos XMNDF1 nmos 1 0.13 1 $x sd dfn eb]
-set x [mos XMNDF2 nmos 1 0.13 1 $x dfn vss sqb]
-set x [mos XMNDK1 nmos 0.5 0.13 1 $x sd dkn e]
-set x [mos XMNDK2 nmos 0.5 0.13 1 $x dkn vss sdb]
-set x [mos XMNDB  nmos 1 0.13 1 $x sdb vss sd]
+# one n-well over the PMOS row
+rect nwell -0.4 -0.8 [expr {$xp - $gap + 0.3}] 3.7
 
 # wiring
-# Each of the event, s latch, driver and sd latch groups has its own well, so its nets stay
-# local. Rows that carry the switching nets of the event alternate with quiet ones, and nets
-# of different groups share rows.
-channel up 5.0 {
-    {pb e sq s sd} {c1m ppu sfp dfp} {nb eb sb sdb} {o1m npu sfn dfn}
-    {c2m pc em sqb dkp} {o2m po skp dkn} {p skn} {n sbm} nc no
-    c1late o1late c2late o2late rstb vdd vss
-}
-channel down -1.0 {
-    {c1 e} {rst rstb} {o1 sq} {c1late sd} {pb sqb} {c2 sdb} {nb eb} o2 o1late c2late o2late
-}
+foreach name {sdP gP gN sdN} { channel $name }
 jumps
 tracks {c1 c2 o1 o2 rst s sb sd sdb p n vdd vss}
 
