@@ -129,8 +129,9 @@ proc channel {name} {
     }
 }
 
-# one metal4 jump a net through all its tracks, at the pin that lengthens its tracks least
-# and that no other jump is near
+# one metal4 jump a net through all its tracks, at the pin that lengthens its tracks least.
+# Jumps run the height of the cell, so they are kept 1.6 um apart; two side by side at minimum
+# spacing put 5 fF between rstb and sqb.
 proc jumps {} {
     global pins track reach
     set placed {}

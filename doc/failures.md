@@ -110,3 +110,11 @@ The saved states before each stop show the same pattern. The step had grown to 0
 **A 100 ps step cap saved 30% of the time but put the fit on a graze.** The whole encoder bench at typical with the cap at 100 ps (a copy of this tree, calibration and main runs alike) took 1,073 s for the main run against 1,536 s at 50 ps, but its fit (vos -0.20 mV against -0.14 mV, residual -121 ps at 200 mV against -108 ps) put the model's overflow comparator to work on the full-scale tone. The running counts then parted by 2 tokens and the transistor SNDR came out at 36.0 dB, with the model at 36.8 to 39.7 dB across f0/VC +-0.4%. At 50 ps the nearest graze band of the model starts 0.61% above the fitted f0/VC (doc/sweeps.md), so typical sits on a narrow plateau and the step cap stays at 50 ps. Not fixed: the margin to the graze bands has to grow, with a faster comparator and less overshoot, before the run can be made cheaper.
 
 **reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
+
+## Layout
+
+**The first toggle layout doubled the edge-to-s delay.** All 70 devices sat in one row, PMOS and NMOS of each group side by side, with one channel of metal3 tracks above for sources and drains and one below for gates. Every net that joins a PMOS and an NMOS ran the whole width of its group, and pb, e, eb, sq and sqb carried 28 to 38 fF of wire against 3 fF in the schematic's estimate. The toggle_delay testbench on the extracted cell gave 0.46, 1.05 and 0.65 ns at typical, slow_cold and fast_hot, against 0.32, 0.49 and 0.24 ns on the schematic with its wire estimates. Separate wells for the event, latch, driver and sd-latch groups and an empty row between the switching tracks brought slow_cold to 0.67 ns. Fix: the toggle is drawn as a PMOS row over an NMOS row with four channels. Beyond that, the sd latch sits ahead of the s latch, source and drain contacts get via1 only at their outer end instead of the generator's full-length metal2, each device has gate contacts on the inner side only, and the metal4 jumps are kept 1.6 um apart. The extracted toggle now gives 0.27, 0.58 and 0.37 ns (toggle_delay testbench). The row is 0.6 ns, the plan's budget for the comparator edge to the chopper flip.
+
+**Magic exits with 0 when its script fails.** A script error (a jump that found no place) left the old GDS in build/layout/, and three toggle variants were judged on a stale layout before this was seen. Fix: the layout target deletes the GDS before Magic runs and fails when the log holds an error or no GDS was written.
+
+**Finger widths were cut by integer division.** Tcl divides two integers as integers, so a 3 um device drawn as two fingers came out as two 1 um fingers, which LVS reported as W = 2 against 3. Fix: the finger width is computed in floating point.
