@@ -113,7 +113,7 @@ The saved states before each stop show the same pattern. The step had grown to 0
 
 ## Layout
 
-**The first toggle layout doubled the edge-to-s delay.** All 70 devices sat in one row, PMOS and NMOS of each group side by side, with one channel of metal3 tracks above for sources and drains and one below for gates. Every net that joins a PMOS and an NMOS ran the whole width of its group, and pb, e, eb, sq and sqb carried 28 to 38 fF of wire against 3 fF in the schematic's estimate. The toggle_delay testbench on the extracted cell gave 0.46, 1.05 and 0.65 ns at typical, slow_cold and fast_hot, against 0.32, 0.49 and 0.24 ns on the schematic with its wire estimates. Separate wells for the event, latch, driver and sd-latch groups and an empty row between the switching tracks brought slow_cold to 0.67 ns. Fix: the toggle is drawn as a PMOS row over an NMOS row with four channels. Beyond that, the sd latch sits ahead of the s latch, source and drain contacts get via1 only at their outer end instead of the generator's full-length metal2, each device has gate contacts on the inner side only, and the metal4 jumps are kept 1.6 um apart. The extracted toggle now gives 0.27, 0.58 and 0.37 ns (toggle_delay testbench). The row is 0.6 ns, the plan's budget for the comparator edge to the chopper flip.
+**The first toggle layout doubled the edge-to-s delay.** All 70 devices sat in one row, PMOS and NMOS of each group side by side, with one channel of metal3 tracks above for sources and drains and one below for gates. Every net that joins a PMOS and an NMOS ran the whole width of its group, and pb, e, eb, sq and sqb carried 28 to 38 fF of wire against 3 fF in the schematic's estimate. The toggle_delay testbench on the extracted cell gave 0.65, 1.05 and 0.46 ns at typical, slow_cold and fast_hot, against 0.32, 0.49 and 0.24 ns on the schematic with its wire estimates. Separate wells for the event, latch, driver and sd-latch groups and an empty row between the switching tracks brought slow_cold to 0.67 ns. Fix: the toggle is drawn as a PMOS row over an NMOS row with four channels. Beyond that, the sd latch sits ahead of the s latch, source and drain contacts get via1 only at their outer end instead of the generator's full-length metal2, each device has gate contacts on the inner side only, and the metal4 jumps are kept 1.6 um apart. The extracted toggle now gives 0.37, 0.58 and 0.27 ns (toggle_delay testbench). The row is 0.6 ns, the plan's budget for the comparator edge to the chopper flip.
 
 **Magic exits with 0 when its script fails.** A script error (a jump that found no place) left the old GDS in build/layout/, and three toggle variants were judged on a stale layout before this was seen. Fix: the layout target deletes the GDS before Magic runs and fails when the log holds an error or no GDS was written.
 
