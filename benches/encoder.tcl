@@ -345,7 +345,8 @@ if {$review} {
         [measure::count_error_tokens $tokens_t $model_t $release [dict get $two_tone_parameters stop]]
 
     # The graze run takes the tone amplitude nearest full scale, within 3%, at which the model's
-    # overflow comparator acts in the short record, and then runs the transistors there.
+    # overflow comparator acts in the short record, and then runs the transistors there. u only
+    # gets past halfway to the overflow level when the main comparator has missed its edge.
     set graze_scale ""
     set steps {0}
     for {set step 1} {$step <= 30} {incr step} {
@@ -357,7 +358,7 @@ if {$review} {
             tone [list [list [expr {$tone_amplitude * $scale}] $tone_frequency 0]] \
             stop [expr {$release + $review_length}]]
         measure::run_model $graze_parameters summary
-        if {[dict get $summary largest_u] >= [dict get $parameters vco]} {
+        if {[dict get $summary largest_u] > ([dict get $parameters vc] + [dict get $parameters vco]) / 2.0} {
             set graze_scale $scale
             break
         }
