@@ -56,6 +56,35 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **With a 2.5 ns loop, the plan's Rz C of 0.5 ns and 15 mV overflow margin broke the loop.** At full-scale slope y overshot VC by the slope times the loop delay before the reversal, reached the overflow level and fired the opposite token, and the integrator ran away after the first two tokens (dc calibration runs at 0.1 and 0.2 V). Fix: Rz C is 2.6 ns at the nominal rztrim code, and the overflow comparators sit 60 mV beyond VC per side. Rz C cannot grow much further, because y drops by 2 Rz C times the slope at each reversal, 66 mV at full scale, and must stay above -VC.
 
+**The third comparator is at 1.18 ns at typical, but slow_cold is still too slow.** The second cell lost its time on high-impedance nodes that had to travel 0.3 to 0.6 V on about 10 uA each (second stage, 5T, copy stage), and its 2.8 mV per side of hysteresis added 1.1 ns at a tenth of the slope. Its offset grew at slow_cold, where its 4 um cascodes pushed the input pairs towards triode and its later stages sat behind a preamp gain of 3.4. The new cell keeps the differential-difference pairs, now 20u/1u a device under 16 um cascodes with rppd loads (gain 3.1 at typical and 2.5 at slow_cold), and drives one 5T stage and two inverters. The hysteresis copies 1/50 of the 5T diode current into the 5T output once the first inverter has switched, so only the release point moves. It has 22 instances against 40, which also shortens the whole-encoder runs. All figures below are from the schematic, in the comparator testbench (bias cell, vcgen, toggle load) and the loop testbench.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| delay_ns | 1.18 | 1.78 | 0.91 |
+| delay_slow_ns | 1.35 | 3.64 | -1.09 |
+| offset sigma, 30 samples (mV) | 2.78 | 3.42 | 3.08 |
+| nominal offset (mV) | -2.2 | +0.8 | -6.9 |
+| hysteresis_mv (full width) | 1.23 | 2.10 | 0.43 |
+| supply_ua | 97.6 | 67.2 | 159.7 |
+| loop delay_ns | 0.41 | 0.61 | 0.30 |
+
+At slow_cold the cell misses both the 1.4 ns target and the limit of 0.6 ns more at a tenth of the slope. Where the typical 1.18 ns goes: about 0.45 ns for the preamp (about 30 fF on x and y, half of it the 5T gates), 0.45 ns for the 5T output w to climb from about 0.3 V to the first inverter's trip, and 0.3 ns in the two inverters. At a tenth of the slope w acts as a linear node with a time constant of 1 to 2 ns (the output resistance of the short 5T devices times about 12 fF, most of it the inverter's Miller capacitance), and at slow_cold that is most of the 3.6 ns. The nominal offset is the first inverter's trip against the 5T diode voltage p (0.49, 0.64 and 0.80 V at the three corners), divided by a gain of about 40. At the overflow thresholds (200 mV from vcgen, in a copy of the comparator testbench) the nominal offset is -2.3, +1.3 and -7.1 mV and delay_ns is 1.21, 2.12 and 0.91 ns at typical, slow_cold and fast_hot, so the overflow comparators trip with the same systematic error as the main ones.
+
+The offset budget was found with a DC sweep of the trip over 30 seeds, with the mismatch switched off (mm_ok=0) on all but one group of devices. With 10 um2 input devices the four of them alone gave 3.1 mV of sigma at typical, the 5T pair 2.1 mV, its PMOS mirror 1.3 mV and the rppd loads 0.6 mV. The cascodes must be wide. In the variant with PMOS current sources below, 8 um cascodes left the input pairs 55 mV of Vds at slow_cold, and the sigma there was 3.5 mV against 2.2 mV with 16 um ones.
+
+We tried these before settling, all in the comparator testbench at typical unless noted:
+
+| Variant | Result |
+|---|---|
+| cross-coupled PMOS loads (ratio 0.5 to 0.8) as the second stage | the off node rose to vdd, 0.5 to 0.8 ns in that stage alone, a bleed current did not hold it because the cross device fed the off node |
+| copy stage after the 5T, as in the second cell | tracks p exactly but added 0.5 ns |
+| PMOS-heavy first inverter (2u/0.13u over 0.5u/0.25u) | nominal offset -0.5, +1.0 and -1.9 mV, but 0.1 ns slower |
+| PMOS current sources beside the rppd loads (preamp gain about 5) | sigma 2.1 mV but 1.38 ns, and with the gain traded back for 1.15 ns, -18 mV of nominal offset at fast_hot, because the PMOS share moves the common mode of x and y |
+| second rppd-loaded stage before the 5T | 1.29 ns at 79 uA |
+| 10 um2 input devices (l=0.5u), no cascodes | 1.08 ns, but sigma 4.75 mV |
+
+To reach 1.4 ns at slow_cold the 5T output needs a lower impedance, and its trip must then track p, because the gain left in front of the inverter is too small to hide the gap.
+
 ## Model and measurement
 
 **Icarus rejected release, before and after as variable names**, which are SystemVerilog keywords. Fix: release_time, earlier and later.
