@@ -46,6 +46,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **A0 holds only along the locked corners.** At the crossed corners (Crossed corners, Results) A0 is -109 with ss devices at -20 C and 1.32 V, where the integrator latches with no input (about 1.8 us time constant, hand-run transient), and 16.4 with ff devices at 85 C and 1.08 V (gm testbench). The cross-coupled pair is sized against the PMOS loads' drain conductance, which falls with the supply, and the locked corners only ever pair a low supply with slow, cold devices. vcm held at 0.80 V gave -105 and 2.9, and the pair's tail from 0.5 to 3 times its size gave 14.8 to 22.8 at the second crossing, while half the tail brought fast_hot down to 68. Not fixed: it needs a cancellation that follows the loads' conductance with the supply, or loads that do not depend on it.
 
+**The faster comparator put 0.15 pF more on each output and left the lead 0.7 ns long.** Its four 20 um2 input devices raised Ctot from 0.936 to 1.085 pF, which would have moved f0/VC at vctrim code 3 down by 14%, and the loop at full-scale slope fell by about 0.65 ns while the lead stayed at 2.02 ns. Fix: C is 0.45 pF, which brings Ctot back to 0.936 pF, and Rz was stretched for the smaller C (the lead is Rz C^2/Ctot), to 1.08, 1.28, 1.48 and 1.67 ns for rztrim 0 to 3 at typical (lead testbench run by hand on the cells of this tree).
+
 ## Comparator and loop timing
 
 **The first comparator took 4.5 ns.** Its 2u/3u pairs on 10 uA tails and a near-latching hysteresis stage met the offset row (sigma 3.1 to 3.7 mV) but not the speed, and at slow_cold it failed outright (sigma 16 mV, 3 of 30 samples never tripped). A first stage set to latch gave 6 to 8 ns, because the off side's node slewed 0.2 to 0.4 V. At a quarter of the current the overflow comparators had -25 mV of built-in offset, more than their margin, so all four now run at 10 uA.
