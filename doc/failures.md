@@ -44,7 +44,18 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **f0 sat 13% above the plan.** The calibration at typical gave f0/VC = 2.83e8 /Vs with 0.5 pF of C and 0.83 pF in all on each output. Fix: C is 0.6 pF, Ctot 0.936 pF (lead testbench), and the calibration now gives 2.51e8 /Vs and 816 tokens on the full-scale tone, 2% over 800. With C larger at the same Rz, the lead Rz C^2/Ctot rose from 1.62 to 2.02 ns, which is where the loop delay sits with the present comparator (residual -108 to -2 ps).
 
-**A0 holds only along the locked corners.** At the crossed corners (Crossed corners, Results) A0 is -109 with ss devices at -20 C and 1.32 V, where the integrator latches with no input (about 1.8 us time constant, hand-run transient), and 16.4 with ff devices at 85 C and 1.08 V (gm testbench). The cross-coupled pair is sized against the PMOS loads' drain conductance, which falls with the supply, and the locked corners only ever pair a low supply with slow, cold devices. vcm held at 0.80 V gave -105 and 2.9, and the pair's tail from 0.5 to 3 times its size gave 14.8 to 22.8 at the second crossing, while half the tail brought fast_hot down to 68. Not fixed: it needs a cancellation that follows the loads' conductance with the supply, or loads that do not depend on it.
+**A0 holds only along the locked corners.** At the crossed corners (Crossed corners, Results) A0 is -109 with ss devices at -20 C and 1.32 V, where the integrator latches with no input (about 1.8 us time constant, hand-run transient), and 16.4 with ff devices at 85 C and 1.08 V (gm testbench). The cross-coupled pair is sized against the output conductance, and the locked corners only ever pair a low supply with slow, cold devices. With the pair taken out, the outputs see two parts (operating points and ac runs of the gm testbench's circuit). The PMOS loads give 0.58 uS at the first crossing and 4.3 uS at the second, where vdd - vcm is 0.37 V against a vdss of 0.31 V. The cascoded input pair gives 0.50 uS cold and 1.4 to 1.7 uS hot, because its share grows with ib and with temperature. In all, the outputs see 1.07 uS at the first crossing and 2.43 uS at fast_hot, so no pair gm on the outputs suits both, and the pair's own gm moves only from 1.5 to 1.9 uS. vcm held at 0.80 V gave -105 and 2.9, and the pair's tail from 0.5 to 3 times its size gave 14.8 to 22.8 at the second crossing, while half the tail brought fast_hot down to 68. Four further tries failed:
+
+| Try | Result |
+|---|---|
+| loads three times as wide at L = 8 um | the loads give 1.3 uS at the second crossing (A0 57), but typical sits 0.02 uS from latching (A0 3,128) and the first crossing still latches |
+| loads 306u/12u, and a weak-inversion pair (40u/2u, 2.5 uA tail) on the cascode nodes d1 and d2 in place of the output pair | A0 219, 105 and 286 at the locked corners and 534, 75, 117 and 327 at the crossings A to D, phase margin 77 to 81 deg, but HD3 -33.6 to -37.0 dBc and Gm 50 to 64 uS (gm and cmfb testbenches). d1 and d2 follow the input through the self-cascode gates, so the pair sees about 160 mV and saturates. The Gm offset sigma at 27 C with ff devices also rose from 135 to 377 nA |
+| the self-cascode gates tied to vcm, so d1 stays still | HD3 -34 to -53 dBc, A0 -135 at the fourth crossing |
+| a cross-pair tail that falls with the supply (a resistor current from vdd taken off it) | A0 52 to 658 across the seven corners, because the current taken off does not follow ib over process |
+
+Linearizing the pair on d1 and d2 would need tails of about 20 uA a side. Not fixed: the cancellation has to follow the cascode's share over temperature and the loads' share over supply, or one of the two has to shrink well below the other.
+
+**The gmos code held from 27 C does not hold at the corner.** The DAC units mirror ib, which the bias cell makes close to proportional to absolute temperature. From 27 C and 1.2 V to the corner's own temperature and supply, bit 4 grows by 22 to 24% at fast_hot and shrinks by 13 to 14% at slow_cold, while the offset current itself moves by only -9 to +24 nA at fast_hot and -8 to +5 nA at slow_cold (a drift deck made from the gm_offset testbench, 8 samples a corner). A code that cancels 250 nA at 27 C therefore leaves about 55 nA at fast_hot. The step is too coarse as well. A residual of 0.5 VC needs the held offset current within 0.5 VC Gm/A0, which is 3.7, 7.9 and 10.6 nA at typical, slow_cold and fast_hot with the present A0, against half a step of 14 to 19 nA. Typical alone, with no drift, reaches 2.64 (typical sample 7, code 3). The offset sigma is 106 to 135 nA at 27 C (gm_offset testbench). From the kit's mismatch coefficients the input pair gives about 93 nA of it, the tails about 72 nA, the CMFB loads about 52 nA and everything else about 20 nA. A reference that adds a Vgs/R current to the ib copy only moved its falling part by 10% over the corners, and one mismatch sample lost its first operating point. Not fixed: the row needs A0 near 100 to 150 at the locked corners, a DAC reference that is flat in temperature to a few percent, a step near 8 nA, and an offset sigma under about 80 nA, which the input pair cannot give at its present size without slowing the current reversal.
 
 ## Comparator and loop timing
 
