@@ -55,7 +55,20 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 Linearizing the pair on d1 and d2 would need tails of about 20 uA a side. Not fixed: the cancellation has to follow the cascode's share over temperature and the loads' share over supply, or one of the two has to shrink well below the other.
 
-**The gmos code held from 27 C does not hold at the corner.** The DAC units mirror ib, which the bias cell makes close to proportional to absolute temperature. From 27 C and 1.2 V to the corner's own temperature and supply, bit 4 grows by 22 to 24% at fast_hot and shrinks by 13 to 14% at slow_cold, while the offset current itself moves by only -9 to +24 nA at fast_hot and -8 to +5 nA at slow_cold (a drift deck made from the gm_offset testbench, 8 samples a corner). A code that cancels 250 nA at 27 C therefore leaves about 55 nA at fast_hot. The step is too coarse as well. A residual of 0.5 VC needs the held offset current within 0.5 VC Gm/A0, which is 3.7, 7.9 and 10.6 nA at typical, slow_cold and fast_hot with the present A0, against half a step of 14 to 19 nA. Typical alone, with no drift, reaches 2.64 (typical sample 7, code 3). The offset sigma is 106 to 135 nA at 27 C (gm_offset testbench). From the kit's mismatch coefficients the input pair gives about 93 nA of it, the tails about 72 nA, the CMFB loads about 52 nA and everything else about 20 nA. A reference that adds a Vgs/R current to the ib copy only moved its falling part by 10% over the corners, and one mismatch sample lost its first operating point. Not fixed: the row needs A0 near 100 to 150 at the locked corners, a DAC reference that is flat in temperature to a few percent, a step near 8 nA, and an offset sigma under about 80 nA, which the input pair cannot give at its present size without slowing the current reversal.
+**The gmos code held from 27 C does not hold at the corner.** The DAC units mirror ib, which the bias cell makes close to proportional to absolute temperature. From 27 C and 1.2 V to the corner's own temperature and supply, bit 4 grows by 22 to 24% at fast_hot and shrinks by 13 to 14% at slow_cold, while the offset current itself moves by only -9 to +24 nA at fast_hot and -8 to +5 nA at slow_cold (a drift deck made from the gm_offset testbench, 8 samples a corner). A code that cancels 250 nA at 27 C therefore leaves about 55 nA at fast_hot. The step is too coarse as well. A residual of 0.5 VC needs the held offset current within 0.5 VC Gm/A0, which is 3.7, 7.9 and 10.6 nA at typical, slow_cold and fast_hot with the present A0, against half a step of 14 to 19 nA. Typical alone, with no drift, reaches 2.64 (typical sample 7, code 3). The offset sigma is 106 to 135 nA at 27 C (gm_offset testbench). With mismatch switched off (mm_ok=0) on every integrator device but one group, typical gives the split below (8 samples each, the same drift deck). The other cells add nothing measurable.
+
+| Group | Offset sigma (nA) |
+|---|---|
+| input pair XM1, XM2 | 104 |
+| tails XMT1, XMT2 | 47.7 |
+| CMFB loads XMPC1, XMPC2 | 31.6 |
+| self-cascode XMC1, XMC2 | 7.5 |
+| fixed loads XMPF1, XMPF2 | 7.1 |
+| feeds XMPG1, XMPG2 | 4.4 |
+| cross pair XMX1, XMX2 | 2.7 |
+| all others | under 0.01 |
+
+Together they give 119 nA, as the whole cell does. The input pair alone is 1.7 mV at the input, and its area is held down by the current reversal after a chopper flip. Note also that the offset's own drift to the corner (up to 24 nA at fast_hot) would miss the row at the present A0 even with a DAC that tracked perfectly. A reference that adds a Vgs/R current to the ib copy only moved its falling part by 10% over the corners, and one mismatch sample lost its first operating point. Not fixed: the row needs A0 near 100 to 150 at the locked corners, a DAC reference that is flat in temperature to a few percent, a step near 8 nA, and a smaller offset, mostly from a larger input pair, which then has to be made fast enough in some other way.
 
 ## Comparator and loop timing
 
