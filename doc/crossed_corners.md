@@ -86,8 +86,10 @@ A second round split the output conductance into its parts (Design failures, Int
 the outputs see 1.07 uS in all and at fast_hot 2.43 uS, because the cascoded input pair's share
 grows from 0.50 uS cold to 1.4 uS hot while the pair's gm moves only from 1.5 to 1.9 uS. A
 weak-inversion pair on the cascode nodes follows that share and gave A0 of 105 or more at every
-corner but B (75), but it costs 15 dB or more of HD3 (-33.6 to -37.0 dBc), so the cell stays as
-it is and the integrator rows of the table above still hold for this tree. The gm testbench on
+corner but B (75), but it costs 15 dB or more of HD3 (-33.6 to -37.0 dBc). A weak-inversion pair
+on the outputs with longer loads and self-cascode gave 111 or more at every corner but B (48)
+with HD3 intact, but it adds about 0.15 pF to Ctot and 0.02 ns to the loop delay. So the cell
+stays as it is and the integrator rows of the table above still hold for this tree. The gm testbench on
 the scratch configuration reproduces them, and the lead testbench gives Ctot 0.936, 0.995 and
 0.914 pF with a lead of 2.02, 2.48 and 1.53 ns at typical, slow_cold and fast_hot (rztrim code 1).
 

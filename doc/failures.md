@@ -52,8 +52,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 | loads 306u/12u, and a weak-inversion pair (40u/2u, 2.5 uA tail) on the cascode nodes d1 and d2 in place of the output pair | A0 219, 105 and 286 at the locked corners and 534, 75, 117 and 327 at the crossings A to D, phase margin 77 to 81 deg, but HD3 -33.6 to -37.0 dBc and Gm 50 to 64 uS (gm and cmfb testbenches). d1 and d2 follow the input through the self-cascode gates, so the pair sees about 160 mV and saturates. The Gm offset sigma at 27 C with ff devices also rose from 135 to 377 nA |
 | the self-cascode gates tied to vcm, so d1 stays still | HD3 -34 to -53 dBc, A0 -135 at the fourth crossing |
 | a cross-pair tail that falls with the supply (a resistor current from vdd taken off it) | A0 52 to 658 across the seven corners, because the current taken off does not follow ib over process |
+| loads 306u/12u, a 40u/1.5u self-cascode, and a weak-inversion output pair (2u/2u) on a tail of about 40 nA (a 0.15u/38u mirror of ib) | A0 141, 111 and 113 at the locked corners and 476, 48, 113 and 131 at A to D, HD3 -52.1 dBc or better, phase margin 76 to 81 deg, gm_offset_residual at most 0.70, 2.25 and 2.68 (gm, cmfb and gm_offset testbenches). Not adopted: Ctot rises to 1.090, 1.153 and 1.061 pF (lead testbench), which moves f0/VC and the lead, the loop delay grows to 0.431, 0.656 and 0.317 ns against 0.409, 0.630 and 0.300 ns (loop testbench), and neighbouring tail sizes lost the operating point at slow_cold or settled with the CMFB slow path at the rail (outputs at 1.03 V at A) |
 
-Linearizing the pair on d1 and d2 would need tails of about 20 uA a side. Not fixed: the cancellation has to follow the cascode's share over temperature and the loads' share over supply, or one of the two has to shrink well below the other.
+The last try is the nearest. Its weak-inversion pair has a gm that follows ib over temperature, which suits the cascode's share, and the long loads and cascode shrink both shares. Linearizing a pair on d1 and d2 would need tails of about 20 uA a side. Not fixed: the cancellation has to follow the cascode's share over temperature and the loads' share over supply, or one of the two has to shrink well below the other, and the second crossing still needs about 0.75 uS more cancellation than that pair gives there.
 
 **The gmos code held from 27 C does not hold at the corner.** The DAC units mirror ib, which the bias cell makes close to proportional to absolute temperature. From 27 C and 1.2 V to the corner's own temperature and supply, bit 4 grows by 22 to 24% at fast_hot and shrinks by 13 to 14% at slow_cold, while the offset current itself moves by only -9 to +24 nA at fast_hot and -8 to +5 nA at slow_cold (a drift deck made from the gm_offset testbench, 8 samples a corner). A code that cancels 250 nA at 27 C therefore leaves about 55 nA at fast_hot. The step is too coarse as well. A residual of 0.5 VC needs the held offset current within 0.5 VC Gm/A0, which is 3.7, 7.9 and 10.6 nA at typical, slow_cold and fast_hot with the present A0, against half a step of 14 to 19 nA. Typical alone, with no drift, reaches 2.64 (typical sample 7, code 3). The offset sigma is 106 to 135 nA at 27 C (gm_offset testbench). With mismatch switched off (mm_ok=0) on every integrator device but one group, typical gives the split below (8 samples each, the same drift deck). The other cells add nothing measurable.
 
