@@ -22,10 +22,10 @@ set nominal [dict create vctrim 3 rztrim 1 gmos 0]
 set f0_over_vc_target 2.5e8
 
 # Every encoder run, main and calibration alike, takes this one setting, so the fit sees the same
-# integration as the record. The 50 ps cap on the time step is there because a Newton failure on a
+# integration as the record. The 100 ps cap on the time step is there because a Newton failure on a
 # long step through a logic edge never recovered (doc/failures.md, whole-encoder simulation).
 set spice_options ".option method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5"
-set max_step 50p
+set max_step 100p
 
 proc write_file {name text} {
     set channel [open $name w]

@@ -41,7 +41,7 @@ set num_threads=1
 save v(outp) v(outn)
 
 * Y = g + jw Ctot (1 + jw tau2)/(1 + jw tau1) per side, and the lead is tau1 - tau2.
-* At 1 MHz, w^2 tau1 tau2 is about 1.4e-4 with C = 0.45 pF, so Re(Y) - g = w^2 Ctot lead and
+* At 1 MHz, w^2 tau1 tau2 is about 1.4e-4 with C = 0.6 pF, so Re(Y) - g = w^2 Ctot lead and
 * Im(Y) = w Ctot to that order.
 ac dec 1 1k 1meg
 let y = 2/(v(outp)-v(outn))

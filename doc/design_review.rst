@@ -23,21 +23,21 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - Two overflow comparators at VC + 15 mV per side. An overflow event reverses the chopper and
        emits the missed token with the opposite sign. The model carries the same rule.
      - ``make graze``: the model swept through level grazes in 0.01% steps of f0/VC (results in
-       doc/sweeps.md), also at the encoder bench's own parameters. A transistor run at a graze
-       point of that model (full-scale amplitude times 1.007), made once by hand at typical,
-       parted from the model by 2 tokens after one integral peak, so this case is still open
-       (``review_graze_transistor``). The logic testbench (row token_logic) checks the overflow
-       token signs on transistors.
+       doc/sweeps.md). The encoder testbench at typical finds, with its own calibrated model, the
+       tone amplitude nearest full scale where the model's overflow comparator acts in a 2 us
+       record, and runs the transistors there (row graze_tracking). The transistors part from the
+       model by 2 tokens near the input peaks, so the row is open (``encoder:spec:graze_tracking``).
+       The logic testbench (row token_logic) checks the overflow token signs on transistors.
    * - 2
      - A comparator is high when rst falls; its swallowed rising edge and its falling edge put sd
        out of step with s, and every later token has the wrong sign.
      - serious
      - sd loads s at the end of every event, rst clears s and sd and blocks events.
      - Row token_logic: c1 is high while rst falls, and the following events must give the right
-       signs. A transistor run released with the full-scale tone and a 2 mV input offset, made
-       once by hand at typical (2.5 us): the first 12 tokens have the model's signs and the
-       running counts stay within one token (``review_reset_offset_transistor`` until it is a
-       testbench).
+       signs. The encoder testbench at typical releases rst off the input's peak with the
+       full-scale tone and a 2 mV input offset, and checks the first 12 token signs (row
+       reset_offset_signs) and the running count over 2 us (row reset_offset_tracking) against the
+       model.
    * - 3
      - u read as the differential output doubles TGRAN and halves the token count.
      - serious
@@ -54,7 +54,8 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - Thresholds and vcm move with rppd while the model assumed an ideal 80 mV.
      - serious
      - Thresholds measured in place by the calibration; vctrim; vcm from a replica.
-     - Encoder bench (calibration in place). The vctrim search away from typical is open.
+     - Encoder testbench at every corner: vctrim, rztrim and gmos searched at the corner's process
+       with 27 C and 1.2 V, calibration in place, rows tracking and token_total.
    * - 6
      - The loop-delay residual was budgeted at full-scale slope and typical only.
      - serious
@@ -88,12 +89,16 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - None yet. A slow level-acting pair near VC + 30 mV that shorts the integrator is the
        suggested guard.
      - ``make two-tone`` sweeps the model over +-2% of f0/VC in 0.01% steps (doc/sweeps.md). The
-       guard and the transistor run are open (``review:two_tone``).
+       encoder testbench at typical runs the two tones on transistors for 2 us against the model
+       (row two_tone_tracking). The guard is not built (``review_two_tone``).
    * - 12
      - Gm offset drift after the 27 C gmos trim can leave small inputs silent.
      - serious
      - Fixed-seed Gm mismatch samples, trim at 27 C, code held, worst residual as v_os in model_dr.
-     - Open (``review:gm_offset_drift``); the model takes vos as a parameter.
+     - gm_offset testbench (row gm_offset_residual): eight fixed-seed mismatch samples a corner,
+       gmos searched per sample at 27 C and 1.2 V and held at the corner, the open-loop output
+       offset over VC. The row misses (up to 2.8 VC at slow_cold) because the DAC step is too
+       coarse for A0 and its reference drifts with ib (``encoder:spec:gm_offset_residual``).
    * - 13
      - Resistive common-mode sensing and plain PMOS loads cap A0 near 6.
      - serious
@@ -107,21 +112,22 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - The lead comes from an ac run of the loaded output (benches/lead.spice) and is set near the
        loop delay (C 0.6 pF, lead 2.02 ns); the model takes the measured lead and a token delay
        fitted from the full-scale calibration run. The comparator that the specification names, at
-       TGRAN/4 for the whole loop, is still open: two redesigns missed the offset row.
-     - Encoder bench at typical: fitted residual -64, -2 and -108 ps at 20, 100 and 200 mV,
-       sndr_typical 38.4 dB, model 38.8 to 41.5 dB across f0/VC +-0.4% (printed by the bench),
-       largest u 39.8 mV against 99.7 mV. Comparator delay at both slopes and three corners
-       (comparator bench). The 40 dB across the spread and the loop at TGRAN/4 are open
-       (``loop_speed``).
+       TGRAN/4 for the whole loop, is still open: two redesigns missed the offset row, and a third
+       met it at every corner but missed model_agreement and chattered extracted at fast_hot.
+     - Encoder testbench at typical: fitted residual -40, 28 and -87 ps at 20, 100 and 200 mV,
+       sndr_typical 40.5 dB, model 41.6 to 42.5 dB across f0/VC +-0.4% (printed by the testbench),
+       largest u 40.0 mV against 99.7 mV. Comparator delay at both slopes and three corners
+       (comparator testbench). The loop at TGRAN/4 is open (``loop_speed``).
    * - 15
      - The whole-circuit transient stops on "timestep too small" under every setting.
      - serious
      - Found by isolation on a short deck (``make stop-cut``): the transistor toggle set it off;
        a failed Newton step through a fast edge was never recovered. The toggle was redrawn as a
-       latch pair with no contending node, and every encoder run caps the step at 50 ps, one
+       latch pair with no contending node, and every encoder run caps the step at 100 ps, one
        setting with no retry.
-     - The encoder bench at typical runs through (doc/failures.md gives the isolation table). The
-       run time, 1,536 s in the CI run, is over the 12 minute aim (``ci_time``).
+     - The encoder testbench runs through at every corner (doc/failures.md gives the isolation
+       table). The main run, 1,095 to 1,279 s of analysis on a loaded machine, is over the 12
+       minute aim (``ci_time``).
    * - 16
      - Block benches biased their blocks with an ideal 10 uA and outputs at 0.80 V, which hid an A0
        of 13 and an HD3 1.9 dB from its row at slow_cold.
@@ -135,4 +141,5 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - f0 sat 20% above the plan because the outputs held 0.81 pF, not 1 pF.
      - minor
      - C sized from the measured Ctot: 0.6 pF, Ctot 0.936 pF.
-     - Encoder bench at typical: f0/VC 2.51e8 /Vs, 816 tokens on the full-scale tone.
+     - Encoder testbench at typical: f0/VC 2.51e8 /Vs at vctrim 3, 815 tokens on the full-scale
+       tone.

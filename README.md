@@ -22,48 +22,81 @@ Continuous Time", PhD thesis, Columbia University, 2017, section 3.3.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) in ngspice 45 with the kit's models,
-through `signoff sim signoff/encoder.toml BENCH --corner C` on this tree. The encoder figures come
-from one whole encoder bench at typical: the 8.5 us transistor run on the full-scale 500 kHz tone,
-its three dc calibration runs and the model beside it.
+The figures come from ngspice 45 with the kit's models, through `signoff sim signoff/encoder.toml
+BENCH --corner C` (and `signoff run` for the drawn cells) on this tree. The chopper, router and toggle
+are simulated from their extracted layout, every other block from its schematic. The encoder figures
+come from the encoder testbench at each corner: the trim search, the 8.5 us transistor run on the
+full-scale 500 kHz tone, its dc calibration runs and the model beside it, all at the 100 ps step cap.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
+| Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| tracking: count error | at most 1 token | 1 token | not run | not run | encoder |
-| token total error | at most 2% | 0.0% (816 and 816 tokens) | not run | not run | encoder |
-| SNDR over 2 MHz | at least 36 dB | 38.4 dB | | | encoder |
-| power, full-scale input | at most 1000 uW | 750 uW | | | encoder |
-| model against transistors | at most 3 dB | 1.9 dB (model 40.4 dB) | | | encoder |
-| loop delay, comparator edge to chopper flip | at most 3 ns | 0.41 ns | 0.63 ns | 0.30 ns | loop |
+| tracking: count error | at most 1 token | 1 token | 2 tokens (missed) | 1 token | encoder |
+| token total error | at most 2% | 0.12% (815 and 816) | 0.43% (707 and 704) | 0.63% (805 and 800) | encoder |
+| SNDR over 2 MHz | at least 36 dB at typical | 40.5 dB | 37.8 dB | 43.5 dB | encoder |
+| power, full-scale input | at most 1000 uW at typical | 760 uW | 463 uW | 1240 uW | encoder |
+| model against transistors | at most 3 dB at typical | 2.0 dB (model 42.5 dB) | 3.6 dB | 0.4 dB | encoder |
+| loop delay, comparator edge to chopper flip | at most 3 ns | 0.42 ns | 0.65 ns | 0.31 ns | loop |
 | transconductor HD3 | at most -46 dBc | -61.6 dBc | -52.2 dBc | -67.6 dBc | gm |
 | comparator offset sigma, 30 samples | at most 4 mV | 3.94 mV | 5.65 mV | 3.78 mV | comparator |
 | CMFB phase margin | at least 55 deg | 79.9 deg | 83.0 deg | 77.6 deg | cmfb |
 | bias start-up ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | bias |
 | token logic errors (own row) | 0 | 0 | 0 | 0 | logic |
+| rst with a 2 mV offset: sign errors, count error (own rows) | 0, at most 1 token | 0, 1 token | | | encoder |
+| two tones: count error (own row) | at most 1 token | 1 token | | | encoder |
+| graze point: count error (own row) | at most 1 token | 2 tokens (missed) | | | encoder |
+| gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 2.64 VC (missed) | 2.76 VC (missed) | 3.38 VC (missed) | gm_offset |
 | model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
 
-The comparator offset at slow_cold and fast_hot comes from 30-sample runs of the same bench at those
-corners; the locked row draws its samples at typical, and slow_cold misses 4 mV. The bias start-up
-ratios are from the CI run of this tree. The
-encoder bench stops at slow_cold and fast_hot because the trim search away from typical is not
-built. Everything open is listed in signoff/pending.
+The comparator offset at slow_cold and fast_hot comes from 30-sample runs of the same testbench at
+those corners; the locked row draws its samples at typical, and slow_cold misses 4 mV. The model's
+SNDR across f0/VC -0.4% to +0.4% is 41.6 to 42.5 dB at typical. Everything open is listed in
+signoff/pending.
 
-| Block figure | typical | slow_cold | fast_hot | Bench |
+| Trim search result | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| vctrim, rztrim, gmos | 3, 1, 0 | 1, 0, 0 | 6, 2, 0 |
+| f0/VC from the calibration at the corner | 2.51e8 /Vs | 2.48e8 /Vs | 2.49e8 /Vs |
+| loop less lead at 20, 100, 200 mV dc | -40, 28, -87 ps | 527, 626, 458 ps | -35, -5, -55 ps |
+
+| Block figure | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|
 | Gm | 62.0 uS | 56.0 uS | 72.9 uS | gm |
 | integrator A0 | 338 | 142 | 133 | gm |
 | integrator supply, with its ib | 108.9 uA | 71.6 uA | 166.4 uA | gm |
 | vcm, output common mode | 0.805, 0.805 V | 0.800, 0.800 V | 0.805, 0.805 V | gm |
-| Ctot and lead of the loaded output, rztrim 1 | 0.936 pF, 2.02 ns | | | lead, by hand |
+| Ctot and lead of the loaded output, at the chosen rztrim | 0.936 pF, 2.02 ns | 0.995 pF, 2.20 ns | 0.914 pF, 1.71 ns | lead, in the encoder testbench |
 | comparator delay at full-scale slope, at a tenth | 1.85, 3.44 ns | 2.43, 4.55 ns | 1.60, 3.18 ns | comparator |
 | comparator hysteresis, full width | 5.6 mV | 6.0 mV | 6.6 mV | comparator |
 | th_p - th_n at vctrim 3 | 79.6 mV | 79.4 mV | 77.1 mV | comparator |
 
-The encoder bench's calibration at typical gives f0/VC = 2.51e8 /Vs and a loop residual (loop delay
-less the lead) of -64, -2 and -108 ps at 20, 100 and 200 mV dc. The model at those parameters gives
-38.8 to 41.5 dB across f0/VC -0.4% to +0.4%, and u peaks at 39.8 mV, below the 99.7 mV overflow
-level. In the CI runs of this tree the main run took 1,536 and 1,605 s of analysis and 182,606 time
-points.
+| Drawn cell | Area | Wiring | Own row | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| chopper | 224 um2 | 70 fF | on-resistance, at most 1000 Ohm | 306 Ohm | 393 Ohm | 222 Ohm |
+| router | 402 um2 | 79 fF | steering errors, 0 | 0 | 0 | 0 |
+| toggle | 2,394 um2 | 231 fF | comparator edge to s flip, at most 0.6 ns | 0.37 ns | 0.58 ns | 0.27 ns |
+
+The drawn cells are DRC clean in the kit's KLayout deck and LVS matched, by `signoff run` on their
+own configurations; their pictures are doc/layout_chopper.png, doc/layout_router.png and
+doc/layout_toggle.png. The main runs took 1,230, 1,095 and 1,279 s of analysis at typical,
+slow_cold and fast_hot, on a machine loaded with other runs.
+
+## Trims and calibration
+
+The encoder has three static trims, and the encoder testbench searches them at each corner's
+process with 27 C and 1.2 V, then holds them at the corner's own supply and temperature, as a
+part would be trimmed once at test.
+
+| Trim | Pins | Nominal | What it sets | How the search picks it |
+|---|---|---|---|---|
+| vctrim | vctrim2 to vctrim0 | 3 | 2VC from 0.75 to 1.33 times 80 mV | three dc calibration runs of the encoder give f0/VC at code 3, vcgen gives VC at every code, and the code nearest 2.5e8 /Vs wins |
+| rztrim | rztrim1, rztrim0 | 1 | the lead Rz C^2/Ctot, about 0.2 ns a step | the calibration's residual (loop delay less lead) at full-scale slope and the lead testbench at every code give each code's residual, and the one nearest zero wins |
+| gmos | gmos5 (sign), gmos4 to gmos0 | 0 | a current into one output against the Gm offset | the offset current and each bit's current with the outputs held, and the code with the smallest residual current wins |
+
+After the search the testbench calibrates again in place at the corner (unless the corner is the
+search condition and the codes stayed nominal, as at typical), and the model takes f0/VC, the
+input offset and the loop delay against slope from that calibration. The gm_offset testbench runs
+the same gmos search on eight mismatch samples per corner, because a nominal circuit has no offset
+to trim.
 
 ## Using it
 
@@ -74,9 +107,11 @@ signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make encoder` | runs the transistor encoder at typical on the full-scale 500 kHz tone, with its in-place calibration and the model beside it, and prints the token counts, the first tokens and the SNDR (about 25 minutes) |
-| `make test` | builds the model, runs the tcltest suite and runs `signoff run signoff/encoder.toml` whole |
+| `make encoder` | runs the transistor encoder at typical on the full-scale 500 kHz tone, with its trim search, in-place calibration, review cases and the model beside it, and prints the token counts, the first tokens and the SNDR (about 30 minutes) |
+| `make test` | builds the model and the drawn cells, runs the tcltest suite, and runs `signoff run` on signoff/encoder.toml and on each drawn cell's configuration |
 | `make plateau`, `make graze`, `make two-tone` | model sweeps whose results are kept in doc/sweeps.md |
+| `make layout` | draws the chopper, router and toggle into build/layout/ (a few seconds) |
+| `make layout-png` | writes the pictures of the drawn cells in doc/ |
 | `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 
 `.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
@@ -94,5 +129,6 @@ alone took 1,605 s of analysis there, and by the total CPU time a 2-core machine
 | model/ | the real-number SystemVerilog model and its sweeps |
 | measure/ | Tcl token reading, running-count comparison, SNDR, DR read-out and calibration fit |
 | tests/ | tcltest suites, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | one Magic script a drawn cell |
+| signoff/ | the sign-off configurations (the encoder's and one a drawn cell), the locked limits and the pending list |
 | doc/ | design review table, failure notes and sweep results |

@@ -71,8 +71,6 @@ The last try is the nearest. Its weak-inversion pair has a gm that follows ib ov
 
 Together they give 119 nA, as the whole cell does. The input pair alone is 1.7 mV at the input, and its area is held down by the current reversal after a chopper flip. Note also that the offset's own drift to the corner (up to 24 nA at fast_hot) would miss the row at the present A0 even with a DAC that tracked perfectly. A reference that adds a Vgs/R current to the ib copy only moved its falling part by 10% over the corners, and one mismatch sample lost its first operating point. Not fixed: the row needs A0 near 100 to 150 at the locked corners, a DAC reference that is flat in temperature to a few percent, a step near 8 nA, and a smaller offset, mostly from a larger input pair, which then has to be made fast enough in some other way.
 
-**The faster comparator put 0.15 pF more on each output and left the lead 0.7 ns long.** Its four 20 um2 input devices raised Ctot from 0.936 to 1.085 pF, which would have moved f0/VC at vctrim code 3 down by 14%, and the loop at full-scale slope fell by about 0.65 ns while the lead stayed at 2.02 ns. Fix: C is 0.45 pF, which brings Ctot back to 0.936 pF, and Rz was stretched for the smaller C (the lead is Rz C^2/Ctot), to 1.08, 1.28, 1.48 and 1.67 ns for rztrim 0 to 3 at typical (lead testbench run by hand on the cells of this tree).
-
 ## Comparator and loop timing
 
 **The first comparator took 4.5 ns.** Its 2u/3u pairs on 10 uA tails and a near-latching hysteresis stage met the offset row (sigma 3.1 to 3.7 mV) but not the speed, and at slow_cold it failed outright (sigma 16 mV, 3 of 30 samples never tripped). A first stage set to latch gave 6 to 8 ns, because the off side's node slewed 0.2 to 0.4 V. At a quarter of the current the overflow comparators had -25 mV of built-in offset, more than their margin, so all four now run at 10 uA.
@@ -85,7 +83,7 @@ Together they give 119 nA, as the whole cell does. The input pair alone is 1.7 m
 
 **With a 2.5 ns loop, the plan's Rz C of 0.5 ns and 15 mV overflow margin broke the loop.** At full-scale slope y overshot VC by the slope times the loop delay before the reversal, reached the overflow level and fired the opposite token, and the integrator ran away after the first two tokens (dc calibration runs at 0.1 and 0.2 V). Fix: Rz C is 2.6 ns at the nominal rztrim code, and the overflow comparators sit 60 mV beyond VC per side. Rz C cannot grow much further, because y drops by 2 Rz C times the slope at each reversal, 66 mV at full scale, and must stay above -VC.
 
-**The third comparator is at 1.18 ns at typical, but slow_cold is still too slow.** The second cell lost its time on high-impedance nodes that had to travel 0.3 to 0.6 V on about 10 uA each (second stage, 5T, copy stage), and its 2.8 mV per side of hysteresis added 1.1 ns at a tenth of the slope. Its offset grew at slow_cold, where its 4 um cascodes pushed the input pairs towards triode and its later stages sat behind a preamp gain of 3.4. The new cell keeps the differential-difference pairs, now 20u/1u a device under 16 um cascodes with rppd loads (gain 3.1 at typical and 2.5 at slow_cold), and drives one 5T stage and two inverters. The hysteresis copies 1/50 of the 5T diode current into the 5T output once the first inverter has switched, so only the release point moves. It has 22 instances against 40, which also shortens the whole-encoder runs. All figures below are from the schematic, in the comparator testbench (bias cell, vcgen, toggle load) and the loop testbench.
+**A third comparator was faster and met the offset row at every corner, but was not merged.** The second cell lost its time on high-impedance nodes that had to travel 0.3 to 0.6 V on about 10 uA each (second stage, 5T, copy stage), and its 2.8 mV per side of hysteresis added 1.1 ns at a tenth of the slope. Its offset grew at slow_cold, where its 4 um cascodes pushed the input pairs towards triode and its later stages sat behind a preamp gain of 3.4. The new cell keeps the differential-difference pairs, now 20u/1u a device under 16 um cascodes with rppd loads (gain 3.1 at typical and 2.5 at slow_cold), and drives one 5T stage and two inverters. The hysteresis copies 1/50 of the 5T diode current into the 5T output once the first inverter has switched, so only the release point moves. It has 22 instances against 40, which also shortens the whole-encoder runs. All figures below are from the schematic, in the comparator testbench (bias cell, vcgen, toggle load) and the loop testbench.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -100,6 +98,8 @@ Together they give 119 nA, as the whole cell does. The input pair alone is 1.7 m
 At slow_cold the cell misses both the 1.4 ns target and the limit of 0.6 ns more at a tenth of the slope. Where the typical 1.18 ns goes: about 0.45 ns for the preamp (about 30 fF on x and y, half of it the 5T gates), 0.45 ns for the 5T output w to climb from about 0.3 V to the first inverter's trip, and 0.3 ns in the two inverters. At a tenth of the slope w acts as a linear node with a time constant of 1 to 2 ns (the output resistance of the short 5T devices times about 12 fF, most of it the inverter's Miller capacitance), and at slow_cold that is most of the 3.6 ns. The nominal offset is the first inverter's trip against the 5T diode voltage p (0.49, 0.64 and 0.80 V at the three corners), divided by a gain of about 40. At the overflow thresholds (200 mV from vcgen, in a copy of the comparator testbench) the nominal offset is -2.3, +1.3 and -7.1 mV and delay_ns is 1.21, 2.12 and 0.91 ns at typical, slow_cold and fast_hot, so the overflow comparators trip with the same systematic error as the main ones.
 
 The offset budget was found with a DC sweep of the trip over 30 seeds, with the mismatch switched off (mm_ok=0) on all but one group of devices. With 10 um2 input devices the four of them alone gave 3.1 mV of sigma at typical, the 5T pair 2.1 mV, its PMOS mirror 1.3 mV and the rppd loads 0.6 mV. The cascodes must be wide. In the variant with PMOS current sources below, 8 um cascodes left the input pairs 55 mV of Vds at slow_cold, and the sigma there was 3.5 mV against 2.2 mV with 16 um ones.
+
+In the whole encoder the third cell did not hold up. Its four 20 um2 input devices raised Ctot from 0.936 to 1.085 pF, so C went to 0.48 pF and Rz was stretched to keep f0/VC near 2.5e8 /Vs and to centre the loops of the three corners in the rztrim range (lead 1.16 to 1.79 ns at typical). With that, and a 100 ps step cap, the encoder testbench gave at typical 1 token of tracking, 0.26% of token total, 807.6 uW and a transistor SNDR of 48.8 dB, but the model gave 55.4 dB, so model_agreement missed its 3 dB by 3.6 dB. The transistors took one more token than the model at the last input peak (7.99 us) and gave it back 60 ps before the end of the record, so their running count sat one token off for 0.5 us, which leaves an error floor near -63 dB in every bin. The model at the same parameters stays at 54 to 59 dB across f0/VC -0.6% to +0.6%, and neither its hysteresis, vos nor A0 brings that token back. With the SNDR near 50 dB a single such token decides the agreement row, where the second cell's 38 to 40 dB hid it. At slow_cold the tracking was 2 tokens (693 against 688 tokens), also with five calibration inputs in place of three. Drawn and extracted, the cell chattered once at fast_hot on the comparator testbench's slow triangle, because its hysteresis there is only 0.43 mV on the schematic and 0.06 mV extracted. So the encoder keeps the second cell. A fourth cell needs more hysteresis at fast_hot, a slow_cold delay at a tenth of the slope within 0.6 ns of the full-scale one, and the model needs to follow the transistors at the input peaks before the agreement row can hold at 50 dB.
 
 We tried these before settling, all in the comparator testbench at typical unless noted:
 
@@ -168,6 +168,8 @@ The saved states before each stop show the same pattern. The step had grown to 0
 **The model's tokens came out 0.85 ns early.** The bench gave the model the full-scale loop delay as the delay from a crossing to the token edge, but the token edge follows the comparator and the router and shaper, not the chopper reversal. With the tokens 0.85 ns apart, the running counts differ by one around every token, which leaves no margin for drift. Fix: the token delay is fitted from the early tokens of the 200 mV calibration run against the model's replay of that run (2.72 ns at typical). Reprocessing the same transistor run, the main record's tokens after the first now start within 0.1 ns of the model's.
 
 **A 100 ps step cap saved 30% of the time but put the fit on a graze.** The whole encoder bench at typical with the cap at 100 ps (a copy of this tree, calibration and main runs alike) took 1,073 s for the main run against 1,536 s at 50 ps, but its fit (vos -0.20 mV against -0.14 mV, residual -121 ps at 200 mV against -108 ps) put the model's overflow comparator to work on the full-scale tone. The running counts then parted by 2 tokens and the transistor SNDR came out at 36.0 dB, with the model at 36.8 to 39.7 dB across f0/VC +-0.4%. At 50 ps the nearest graze band of the model starts 0.61% above the fitted f0/VC (doc/sweeps.md), so typical sits on a narrow plateau and the step cap stays at 50 ps. Not fixed: the margin to the graze bands has to grow, with a faster comparator and less overshoot, before the run can be made cheaper.
+
+**With the chopper, router and toggle drawn, the 100 ps cap held.** The extracted cells moved the loop by 13 to 23 ps (loop testbench), and the encoder testbench at 100 ps then fitted a point off the graze bands at typical: the model gives 41.6 to 42.5 dB across f0/VC -0.4% to +0.4%, the transistors 40.5 dB, tracking 1 token and 0.12% of token total, with the main run at 1,230 s of analysis and 106,672 time points on a loaded machine. So every encoder run now takes the 100 ps cap. The plateau is still narrow, and the next change of the loop can put typical on a graze again, so the cap is checked with every change of a core cell.
 
 **reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
 
