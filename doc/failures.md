@@ -180,3 +180,5 @@ The saved states before each stop show the same pattern. The step had grown to 0
 **Magic exits with 0 when its script fails.** A script error (a jump that found no place) left the old GDS in build/layout/, and three toggle variants were judged on a stale layout before this was seen. Fix: the layout target deletes the GDS before Magic runs and fails when the log holds an error or no GDS was written.
 
 **Finger widths were cut by integer division.** Tcl divides two integers as integers, so a 3 um device drawn as two fingers came out as two 1 um fingers, which LVS reported as W = 2 against 3. Fix: the finger width is computed in floating point.
+
+**The router's planted fault stopped being caught once the router was drawn.** The fault swapped sd and sdb on the inc gate in the schematic, but the encoder testbenches now simulate the extracted router, so the token_logic row passed with it (CI run of this tree). Fix: the schematic slip moved to the router's own configuration, where LVS against the layout catches it, and a layout slip (the same four gate contacts on the wrong select track, tests/faults/router_layout_swapped_sd.patch, rebuilt with `make -B layout`) now guards token_logic, which gives 6 sign errors at every corner with it.
