@@ -136,7 +136,7 @@ now. Where the run is not built yet, the row says so and the item stands in sign
        thresholds from vcgen, and the real neighbours as loads; vcm and the thresholds centred near
        0.80 V at every corner; A0 of 338, 142 and 133.
      - gm (a0, hd3_dbc, idd_ua, vcm_v printed at each corner), cmfb, comparator (offset sigma
-       3.94 mV at typical, 5.65 mV at slow_cold, open as ``comparator_slow_cold``), loop.
+       3.20 mV at typical in the CI run, 5.65 mV at slow_cold, open as ``comparator_slow_cold``), loop.
    * - 17
      - f0 sat 20% above the plan because the outputs held 0.81 pF, not 1 pF.
      - minor

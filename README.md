@@ -37,18 +37,19 @@ full-scale 500 kHz tone, its dc calibration runs and the model beside it, all at
 | model against transistors | at most 3 dB at typical | 2.0 dB (model 42.5 dB) | 3.6 dB | 0.4 dB | encoder |
 | loop delay, comparator edge to chopper flip | at most 3 ns | 0.42 ns | 0.65 ns | 0.31 ns | loop |
 | transconductor HD3 | at most -46 dBc | -61.6 dBc | -52.2 dBc | -67.6 dBc | gm |
-| comparator offset sigma, 30 samples | at most 4 mV | 3.94 mV | 5.65 mV | 3.78 mV | comparator |
+| comparator offset sigma, 30 samples | at most 4 mV | 3.20 mV | 5.65 mV | 3.78 mV | comparator |
 | CMFB phase margin | at least 55 deg | 79.9 deg | 83.0 deg | 77.6 deg | cmfb |
 | bias start-up ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | bias |
 | token logic errors (own row) | 0 | 0 | 0 | 0 | logic |
 | rst with a 2 mV offset: sign errors, count error (own rows) | 0, at most 1 token | 0, 1 token | | | encoder |
 | two tones: count error (own row) | at most 1 token | 1 token | | | encoder |
 | graze point: count error (own row) | at most 1 token | 2 tokens (missed) | | | encoder |
-| gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 2.64 VC (missed) | 2.76 VC (missed) | 3.38 VC (missed) | gm_offset |
+| gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 2.45 VC (missed) | 5.83 VC (missed) | 4.20 VC (missed) | gm_offset |
 | model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
 
-The comparator offset at slow_cold and fast_hot comes from 30-sample runs of the same testbench at
-those corners; the locked row draws its samples at typical, and slow_cold misses 4 mV. The model's
+The comparator offset at typical is the locked row's 30 samples in the CI run, with the extracted
+toggle as load; the figures at slow_cold and fast_hot come from earlier 30-sample runs of the same
+testbench with the toggle's schematic, and slow_cold misses 4 mV there. The model's
 SNDR across f0/VC -0.4% to +0.4% is 41.6 to 42.5 dB at typical. Everything open is listed in
 signoff/pending.
 
@@ -77,8 +78,8 @@ signoff/pending.
 
 The drawn cells are DRC clean in the kit's KLayout deck and LVS matched, by `signoff run` on their
 own configurations; their pictures are doc/layout_chopper.png, doc/layout_router.png and
-doc/layout_toggle.png. The main runs took 1,230, 1,095 and 1,279 s of analysis at typical,
-slow_cold and fast_hot, on a machine loaded with other runs.
+doc/layout_toggle.png. In the CI run the main runs took 1,203, 1,098 and 1,278 s of analysis at
+typical, slow_cold and fast_hot.
 
 ## Trims and calibration
 
@@ -115,10 +116,12 @@ signoff/pending.
 | `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 
 `.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
-in a fresh clone with an empty HOME took 1,628 s on 8 cores (60 minutes of CPU) and ended SIGNOFF
-OPEN, with the 79 tcltest cases passed. The typical encoder bench is its longest part: its main run
-alone took 1,605 s of analysis there, and by the total CPU time a 2-core machine needs at least
-30 minutes.
+in a fresh clone with an empty HOME took 2,042 s on 8 cores and ended SIGNOFF OPEN for the encoder
+and SIGNOFF PASS for the chopper, router and toggle, with the 100 tcltest cases passed and both
+planted faults caught. The encoder testbenches are its longest part. Their CPU time was not
+measured; from the three main runs (3,579 s in all) and the search, calibration and review runs
+(each a fifth to a quarter of a main run in simulated time), we estimate about 140 CPU minutes, so a
+2-core machine needs roughly 80 minutes.
 
 ## Files
 
