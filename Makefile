@@ -29,6 +29,8 @@ test: tcltest signoff
 # drawn cells, one Magic script each
 layout: $(DRAWN:%=build/layout/%.gds)
 
+build/layout/chopper.gds build/layout/router.gds: layout/row_cell.tcl
+
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
