@@ -12,9 +12,14 @@ XLC2 ib_cmp2 ib_cmp2 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 XLC3 ib_cmp3 ib_cmp3 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLC4 ib_cmp4 ib_cmp4 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* thresholds and common mode from vcgen at trim code 3
+* thresholds and common mode from vcgen, vctrim code 3 unless the encoder testbench sets the
+* corner's code
 Iref vdd iref 10u
-xvcgen iref th_p th_n tho_p tho_n vcm lo vdd vdd vdd 0 vcgen
+.param vt2=0 vt1=1 vt0=1
+Vvt2 vt2 0 {vt2*vdd}
+Vvt1 vt1 0 {vt1*vdd}
+Vvt0 vt0 0 {vt0*vdd}
+xvcgen iref th_p th_n tho_p tho_n vcm vt2 vt1 vt0 vdd 0 vcgen
 
 * u is inp - inn less the threshold difference at the pins
 * From -30 mV a 0.1 mV/ns triangle to +30 mV and back gives the trip points. Then a 25 mV/ns

@@ -235,10 +235,13 @@ write_file main.sp [encoder_deck "encoder, full-scale tone" $header $codes $vdd 
     "wrdata main.txt v(inc) v(dec)" \
     "rusage all"]]
 lassign [measure::code_levels [dict get $codes rztrim] 2 1] rz1 rz0
-write_file gm.sp [block_deck "transconductor for A0 and k3" $header gm.spice]
-write_file comparator.sp [block_deck "comparator for its hysteresis" $header comparator.spice]
+lassign [measure::code_levels [dict get $codes vctrim] 3 1] vt2 vt1 vt0
+set vctrim_levels [dict create vt2 $vt2 vt1 $vt1 vt0 $vt0]
+write_file gm.sp [block_deck "transconductor for A0 and k3" $header gm.spice $vctrim_levels]
+write_file comparator.sp [block_deck "comparator for its hysteresis" $header comparator.spice \
+    $vctrim_levels]
 write_file lead.sp [block_deck "loaded integrator output for Ctot and the lead" $header lead.spice \
-    [dict create rz1 $rz1 rz0 $rz0]]
+    [dict merge $vctrim_levels [dict create rz1 $rz1 rz0 $rz0]]]
 set runs [list main gm comparator lead]
 
 # Review cases at typical, each a short run against the model: rst released off the input's peak

@@ -9,9 +9,13 @@ iref vdd iref 10u
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* bias cell and vcgen at vctrim code 3, as in the encoder
+* bias cell and vcgen, vctrim code 3 unless the encoder testbench sets the corner's code
 xbias ib_gm ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 vdd 0 bias
-xvcgen iref th_p th_n tho_p tho_n vcm lo hi hi vdd 0 vcgen
+.param vt2=0 vt1=1 vt0=1
+vvt2 vt2 0 {vt2*vdd}
+vvt1 vt1 0 {vt1*vdd}
+vvt0 vt0 0 {vt0*vdd}
+xvcgen iref th_p th_n tho_p tho_n vcm vt2 vt1 vt0 vdd 0 vcgen
 vib ib_gm ib 0
 
 * full-scale tone through 50 ohm per side, with the ac drive for A0

@@ -6,7 +6,12 @@ iref vdd iref 10u
 vlo lo 0 0
 vhi hi 0 {vdd}
 xbias ib_gm ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 vdd 0 bias
-xvcgen iref th_p th_n tho_p tho_n vcm lo hi hi vdd 0 vcgen
+* vctrim code 3 unless the encoder testbench sets the corner's code
+.param vt2=0 vt1=1 vt0=1
+vvt2 vt2 0 {vt2*vdd}
+vvt1 vt1 0 {vt1*vdd}
+vvt0 vt0 0 {vt0*vdd}
+xvcgen iref th_p th_n tho_p tho_n vcm vt2 vt1 vt0 vdd 0 vcgen
 
 * input at its common mode through 50 ohm, chopper straight, gmos 0, rztrim code from rz1 and rz0
 .param rz1=0 rz0=1
