@@ -12,31 +12,22 @@ vlo lo 0 0
 
 xtog c1 c2 lo lo rst s sb sd sdb p n vdd 0 toggle
 
-* chopper gates on s and sb, its inputs through 50 ohm and its outputs on 100 fF
+* the encoder's neighbours: the chopper with its inputs through 50 ohm and its outputs on
+* 100 fF for the integrator's input devices, and the router with a shaper's gate on each output
 vinp inps 0 0.85
 vinn inns 0 0.75
 rinp inps inp 50
 rinn inns inn 50
-xmpa outp sb inp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
-xmna outp s  inp 0   sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmpb outn sb inn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
-xmnb outn s  inn 0   sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmpc outp s  inn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
-xmnc outp sb inn 0   sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-xmpd outn s  inp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u
-xmnd outn sb inp 0   sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-coutp outp 0 100f
-coutn outn 0 100f
+xchop inp inn gin_p gin_n s sb vdd 0 chopper
+cginp gin_p 0 100f
+cginn gin_n 0 100f
+xrout p n sd sdb inc_raw dec_raw vdd 0 router
+cinc inc_raw 0 2f
+cdec dec_raw 0 2f
 
-* router gates on p, n, sd and sdb: two PMOS and two NMOS each
-xlp vdd p vdd vdd sg13_lv_pmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln 0   p 0   0   sg13_lv_nmos w=1u l=0.13u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlpn vdd n vdd vdd sg13_lv_pmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlnn 0   n 0   0   sg13_lv_nmos w=1u l=0.13u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlpd vdd sd vdd vdd sg13_lv_pmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlnd 0   sd 0   0   sg13_lv_nmos w=1u l=0.13u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlpb vdd sdb vdd vdd sg13_lv_pmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlnb 0   sdb 0   0   sg13_lv_nmos w=1u l=0.13u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wire estimates of the encoder's top level
+cws s 0 10f
+cwsb sb 0 10f
 
 .control
 set num_threads=1

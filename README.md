@@ -78,7 +78,8 @@ signoff/pending.
 
 The drawn cells are DRC clean in the kit's KLayout deck and LVS matched, by `signoff run` on their
 own configurations; their pictures are doc/layout_chopper.png, doc/layout_router.png and
-doc/layout_toggle.png. In the CI run the main runs took 1,203, 1,098 and 1,278 s of analysis at
+doc/layout_toggle.png. The toggle's testbench loads it with the drawn chopper and router, as
+the encoder does, so its configuration extracts all three (signoff run, same figures). In the CI run the main runs took 1,203, 1,098 and 1,278 s of analysis at
 typical, slow_cold and fast_hot.
 
 ## Trims and calibration
