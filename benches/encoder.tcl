@@ -130,7 +130,7 @@ proc write_calibration {prefix header codes supply} {
     return $names
 }
 
-proc fit_runs {prefix vc supply} {
+proc fit_runs {prefix vc supply {k3 0.0}} {
     global calibration_inputs calibration_release calibration_stop
     set runs {}
     set index 0
@@ -140,7 +140,7 @@ proc fit_runs {prefix vc supply} {
         lappend runs [list $v [lmap token $tokens {lindex $token 0}]]
         incr index
     }
-    return [measure::fit_calibration $runs $vc]
+    return [measure::fit_calibration $runs $vc $k3]
 }
 
 # ngspice exits 0 even after some errors, so each log is read for the line that closes the run
@@ -285,8 +285,8 @@ if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $main_log -> main_
     error "no run time in the main run's log"
 }
 
-# calibration from the dc token periods
-set fit [fit_runs $calibration_prefix $vc $vdd]
+# calibration from the dc token periods, with the transconductor's own cubic term divided out
+set fit [fit_runs $calibration_prefix $vc $vdd $k3]
 measure::print_calibration $fit
 
 # model on the same stimulus, noise off

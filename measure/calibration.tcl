@@ -18,13 +18,18 @@
 # each run's distance above the 1/|v| term gives the residual at that run's slope. The small run
 # pins f0/vc and the large runs the residual. The integrator leak changes the period only in second
 # order, by about (vc/(a0 v))^2 / 3.
+#
+# The transconductor's cubic term scales both slopes by 1 + k3 v^2, which the model applies on its
+# own. With k3 from the gm testbench the fit divides it out, so the residual keeps only the loop's
+# timing. Left in, it reads as a residual that grows with the slope (about 30 ps at 200 mV with
+# k3 = -0.25), and the model then counts the compression twice.
 
 namespace eval ::measure {}
 
 # runs is a list of {v times}: the differential dc input and the token times after release. rst
 # leaves s low, so the first ramp is reversed and the first token ends it; the interval after an
 # even-numbered token (0, 2, ...) is then a straight ramp. vc is only used to express the slopes.
-proc ::measure::fit_calibration {runs {vc 0.04}} {
+proc ::measure::fit_calibration {runs {vc 0.04} {k3 0.0}} {
     variable pi
     set inputs {}
     set periods {}
@@ -63,11 +68,11 @@ proc ::measure::fit_calibration {runs {vc 0.04}} {
 
     set vos [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
 
-    # least squares of (Ta + Tb)(1 - (vos/v)^2) = alpha / |v| + beta
+    # least squares of (Ta + Tb)(1 - (vos/v)^2) = alpha / (|v| (1 + k3 v^2)) + beta
     set xs {}
     set ys {}
     foreach v $inputs period $periods {
-        lappend xs [expr {1.0 / abs($v)}]
+        lappend xs [expr {1.0 / (abs($v) * (1.0 + $k3 * $v ** 2))}]
         lappend ys [expr {$period * (1.0 - ($vos / $v) ** 2)}]
     }
     set count [llength $xs]
@@ -84,7 +89,7 @@ proc ::measure::fit_calibration {runs {vc 0.04}} {
 
     set residuals {}
     foreach v $inputs x $xs y $ys {
-        set slope [expr {2.0 * $pi * $f0_over_vc * $vc * abs($v)}]
+        set slope [expr {2.0 * $pi * $f0_over_vc * $vc / $x}]
         lappend residuals [list $v $slope [expr {($y - $alpha * $x) / 4.0}]]
     }
     return [dict create f0_over_vc $f0_over_vc vos $vos residuals $residuals]

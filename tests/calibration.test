@@ -8,10 +8,11 @@ set cases [file join [file dirname [file normalize [info script]]] cases]
 
 # Token times of a dc run written straight from the ramp equations: straight ramps at
 # 2 pi f0 |v + vos|, reversed ones at 2 pi f0 |v - vos|, each travelling 2 vc plus both overshoots.
-proc ramp_times {v f0 vc vos residual count} {
+proc ramp_times {v f0 vc vos residual count {k3 0.0}} {
     global pi
-    set straight [expr {2.0 * $pi * $f0 * abs($v + $vos)}]
-    set reversed [expr {2.0 * $pi * $f0 * abs($v - $vos)}]
+    set gain [expr {1.0 + $k3 * $v ** 2}]
+    set straight [expr {2.0 * $pi * $f0 * abs($v + $vos) * $gain}]
+    set reversed [expr {2.0 * $pi * $f0 * abs($v - $vos) * $gain}]
     set travel [expr {2.0 * $vc + ($straight + $reversed) * $residual}]
     set times {}
     set time 1e-6
@@ -36,6 +37,18 @@ test fit-equations {the fit inverts the ramp equations} -body {
     list [expr {[relative [dict get $fit f0_over_vc] 2.5e8] < 1e-9}] \
         [expr {abs([dict get $fit vos] - 1.5e-3) < 1e-12}] $residuals
 } -result {1 1 {1 1 1}}
+
+test fit-cubic {the transconductor's cubic term is divided out of the residual} -body {
+    set runs {}
+    foreach v {0.02 0.1 0.2} {
+        lappend runs [list $v [ramp_times $v 10e6 0.04 0 100e-12 41 -0.25]]
+    }
+    set fit [measure::fit_calibration $runs 0.04 -0.25]
+    set plain [measure::fit_calibration $runs 0.04]
+    list [expr {[relative [dict get $fit f0_over_vc] 2.5e8] < 1e-9}] \
+        [lmap row [dict get $fit residuals] {expr {abs([lindex $row 2] - 100e-12) < 1e-15}}] \
+        [lmap row [dict get $plain residuals] {expr {[lindex $row 2] - 100e-12 > 15e-12}}]
+} -result {1 {1 1 1} {1 1 1}}
 
 test fit-negative {negative inputs and a negative offset} -body {
     set runs {}
