@@ -130,7 +130,7 @@ To reach 1.4 ns at slow_cold the 5T output needs a lower impedance, and its trip
 
 **Tcl's `expr {$sign > 0 ? "+1" : "-1"}` returns 1, not +1**, so written token files failed to read back. Fix: the string is picked with lindex.
 
-**The model counted the transconductor's compression twice.** The dc calibration fitted f0/VC and the residual from token periods that already carry the Gm's cubic term (the slopes are scaled by 1 + k3 v^2), and the model then applied k3 from the gm testbench on top. At slow_cold, where k3 is -0.245, the model ran about 0.7% slow over each half cycle of the full-scale tone: its tokens fell behind the transistors' by up to 9.5 ns near the input's zero crossings, and the model SNDR was 34.3 dB against 37.8 dB on transistors. Fix: the fit divides the cubic term out (fit_calibration takes k3, tcltest case fit-cubic), so the residual holds only the loop's timing. Reprocessing the stored encoder runs of the last CI-equivalent tree with the new fit (no new simulation) halved that lag, brought the model to 36.3, 41.2 and 44.1 dB at slow_cold, typical and fast_hot (transistors 37.8, 40.5 and 43.5 dB), and left tracking at 2, 1 and 1 tokens. With the fit and the model on the same k3, the result no longer depends on its value (k3 from 0 to -0.245 moved the model SNDR by 0.01 dB). What is left at slow_cold is a phase error of 0.2 to 0.6 tokens that changes sign at each zero crossing of the input. The fitted vos is not its cause: the dc runs give Tb - Ta of 24 to 36 ps at 20, 100 and 200 mV, a constant difference of the two comparators' loops rather than an input offset (which would give 1.6 ns at 20 mV for 0.25 mV), and vos from -0.2 to +0.3 mV in the model moved the phase by 0.03 tokens.
+**The model counted the transconductor's compression twice.** The dc calibration fitted f0/VC and the residual from token periods that already carry the Gm's cubic term (the slopes are scaled by 1 + k3 v^2), and the model then applied k3 from the gm testbench on top. At slow_cold, where k3 is -0.245, the model ran about 0.7% slow over each half cycle of the full-scale tone: its tokens fell behind the transistors' by up to 9.5 ns near the input's zero crossings, and the model SNDR was 34.3 dB against 37.8 dB on transistors. Fix: the fit divides the cubic term out (fit_calibration takes k3, tcltest case fit-cubic), so the residual holds only the loop's timing. Reprocessing the stored encoder testbench runs of the present cells at the three corners with the new fit (no new simulation) halved that lag, brought the model to 36.3, 41.2 and 44.1 dB at slow_cold, typical and fast_hot (transistors 37.8, 40.5 and 43.5 dB), and left tracking at 2, 1 and 1 tokens. With the fit and the model on the same k3, the result no longer depends on its value (k3 from 0 to -0.245 moved the model SNDR by 0.01 dB). What is left at slow_cold is a phase error of 0.2 to 0.6 tokens that changes sign at each zero crossing of the input. The fitted vos is not its cause: the dc runs give Tb - Ta of 24 to 36 ps at 20, 100 and 200 mV, a constant difference of the two comparators' loops rather than an input offset (which would give 1.6 ns at 20 mV for 0.25 mV), and vos from -0.2 to +0.3 mV in the model moved the phase by 0.03 tokens.
 
 ## vcgen
 
