@@ -133,6 +133,36 @@ test queue {an event while a reversal is pending} -body {
         [expr {[dict get $summary largest_u] > 1.0}]
 } -result {2 1 -1 1 1 1}
 
+# The typical encoder run's own fit, with k3 divided out: a dc input at each calibration level must
+# give back 2 vc / s + 2 (delay - rzc), where s = 2 pi f0 v (1 + k3 v^2) is the slope of the row.
+test calibration-replay {the model replays the calibration runs it was fitted to} -body {
+    set parameters [dict merge [measure::read_params [file join $cases typical_run.params]] \
+        {a0 1e9 vos 0 tone {} release 0.2e-6 stop 1.7e-6}]
+    set omega0 [expr {2.0 * $pi * [dict get $parameters f0]}]
+    set k3 [dict get $parameters k3]
+    lmap row [dict get $parameters delay] {
+        lassign $row slope delay
+        set v [expr {$slope / $omega0}]
+        for {set i 0} {$i < 20} {incr i} {
+            set v [expr {$slope / ($omega0 * (1.0 + $k3 * $v * $v))}]
+        }
+        set tokens [measure::run_model [dict replace $parameters dc $v]]
+        set fitted [expr {2.0 * [dict get $parameters vc] / $slope + 2.0 * ($delay - [dict get $parameters rzc])}]
+        expr {abs([mean_interval $tokens] / $fitted - 1.0) < 1e-5}
+    }
+} -result {1 1 1}
+
+# The same run at 0.995 of full scale, where the model with the compression counted twice met its
+# overflow comparator at the 2 us peak and parted from the transistors by 2 tokens.
+test graze-typical-run {the model tracks the typical run's graze record to one token} -body {
+    set parameters [dict replace [measure::read_params [file join $cases typical_run.params]] \
+        tone {{0.199 500e3 0}} stop 2.5e-6]
+    set transistor [measure::read_tokens [file join $cases typical_run_graze.tokens]]
+    set model [measure::run_model $parameters summary]
+    list [measure::count_error_tokens $transistor $model 0.5e-6 2.5e-6] \
+        [expr {[dict get $summary largest_u] < [dict get $parameters vco]}]
+} -result {1 1}
+
 # Loop delay table: interpolated in log(slope) and clamped. At 2 pi f0 0.1 = 6.28e6 V/s, halfway in log
 # between 1e6 and 4e7 V/s is 6.32e6, so a table from 0.4 to 0.8 ns gives very nearly 0.6 ns.
 test delay-table {a two-point table gives the delay halfway in log(slope)} -body {

@@ -130,7 +130,34 @@ To reach 1.4 ns at slow_cold the 5T output needs a lower impedance, and its trip
 
 **Tcl's `expr {$sign > 0 ? "+1" : "-1"}` returns 1, not +1**, so written token files failed to read back. Fix: the string is picked with lindex.
 
-**The model counted the transconductor's compression twice.** The dc calibration fitted f0/VC and the residual from token periods that already carry the Gm's cubic term (the slopes are scaled by 1 + k3 v^2), and the model then applied k3 from the gm testbench on top. At slow_cold, where k3 is -0.245, the model ran about 0.7% slow over each half cycle of the full-scale tone: its tokens fell behind the transistors' by up to 9.5 ns near the input's zero crossings, and the model SNDR was 34.3 dB against 37.8 dB on transistors. Fix: the fit divides the cubic term out (fit_calibration takes k3, tcltest case fit-cubic), so the residual holds only the loop's timing. Reprocessing the stored encoder testbench runs of the present cells at the three corners with the new fit (no new simulation) halved that lag, brought the model to 36.3, 41.2 and 44.1 dB at slow_cold, typical and fast_hot (transistors 37.8, 40.5 and 43.5 dB), and left tracking at 2, 1 and 1 tokens. With the fit and the model on the same k3, the result no longer depends on its value (k3 from 0 to -0.245 moved the model SNDR by 0.01 dB). What is left at slow_cold is a phase error of 0.2 to 0.6 tokens that changes sign at each zero crossing of the input. The fitted vos is not its cause: the dc runs give Tb - Ta of 24 to 36 ps at 20, 100 and 200 mV, a constant difference of the two comparators' loops rather than an input offset (which would give 1.6 ns at 20 mV for 0.25 mV), and vos from -0.2 to +0.3 mV in the model moved the phase by 0.03 tokens.
+**The model counted the Gm's compression twice and met a graze that the transistors did not.** At 0.995 of full scale, the amplitude where the encoder testbench found the model's overflow comparator acting at typical, the running counts parted by 2 tokens after the input peak at 2.0 us. All figures in this entry come from that testbench's runs at typical (chopper, router and toggle extracted, the rest schematic), from copies of its decks with more nodes saved, and from the stored runs at the other corners. On the graze deck rerun to 2.2 us, the transistors did nothing unusual at that peak, and their overflow comparators never fired (o1 and o2 stayed below 0.03 V). y crossed +VC at 1.9635 us at 1.40e6 V/s, c1 rose 3.33 ns later, y fell back through the release point 1 ns after s turned, and c1 fired again at 2.0296 us. Their level therefore sat about 21 mV short of the turn of the input's integral. The model came to the same peak with its level only 4 mV short of the turn. u came back 2.3 mV, y stopped 0.4 mV above the release point, c1 never released, and the overflow comparator fired at y = 99.7 mV, 60 mV of travel late.
+
+The 17 mV between the two built up over the half cycle before the peak. We paired the tokens of the main record one by one and turned each time difference into a level offset through the input's integral. Over every falling half cycle the transistors' levels moved 19 to 22 mV against the model's, and over every rising one 12 to 14 mV back. The calibration fitted each dc token interval as 2VC/(2 pi f0 v) + 2 (t_loop - lead), so its f0/VC and delay table already held the Gm's compression (the slopes are scaled by 1 + k3 v^2), and the model then added k3 v^3 on top. At slow_cold, where k3 is -0.245, the model's tokens fell behind the transistors' by up to 9.5 ns near the input's zero crossings.
+
+Fix: the calibration fit divides the cubic term out, with k3 from the gm testbench (fit_calibration, tcltest cases fit-cubic and calibration-replay), so the delay table holds only the loop's timing and the model applies the compression once. Reprocessing the stored encoder testbench runs at the three corners with the new fit (no new simulation) gives:
+
+| Figure | before | after |
+|---|---|---|
+| graze record at 0.995 (typical), count error | 2 tokens | 1 token |
+| main, reset and two_tone records (typical), count error | 1, 1, 1 tokens | 1, 1, 1 tokens |
+| model SNDR on the main record, typical (transistors 40.5 dB) | 42.5 dB | 41.2 dB |
+| model SNDR across f0/VC -0.4% to +0.4%, typical | 41.8, 42.4, 42.5, 42.1, 41.6 dB | 41.6, 41.5, 41.2, 40.6, 40.0 dB |
+| graze point found by the testbench's search | 0.995 | 1.009 |
+| token delay fitted at typical | 2.830 ns | 2.933 ns |
+| model SNDR, slow_cold (transistors 37.8 dB) | 34.3 dB | 36.3 dB |
+| model SNDR, fast_hot (transistors 43.5 dB) | 43.1 dB | 44.1 dB |
+| tracking at slow_cold and fast_hot | 2, 1 tokens | 2, 1 tokens |
+
+With the fit and the model on the same k3, the result no longer depends on its value (k3 from 0 to -0.245 at slow_cold moved the model SNDR by 0.01 dB). The same correction made inside the model, by moving each delay row to the slope the cubic gives and taking the cubic's share off, gave the same figures within 0.1 dB, so it was left out to keep the model's delay table a plain lookup.
+
+The graze row is still missed. At 1.009 of full scale the model grazes at the first peak (1.0 us) while the transistors' nearest level stays 16 mV clear of the turn and their overflow comparators again never fire (graze deck at 1.009, count error 2). The row needs the level at the graze peak to agree with the transistors' to within the hysteresis (2.8 mV of u), and four smaller errors found in the same runs are each larger than that.
+
+- rst leaves u at -3.73 mV with the input near full scale at its peak, from the switch against the Gm current, and the model starts from zero.
+- The calibration's vos of 0.33 mV is a timing skew and not a Gm offset. The straight and reversed intervals differ by 35.3, 37.2 and 51.6 ps at 20, 100 and 200 mV, nearly constant, where an offset would give a difference falling as 1/v^2. Dc runs at -20 and -200 mV, made from copies of the calibration decks, put the skew in the chopper (it turns 34 to 38 ps later after s falls than after s rises) and in c2 (13 ps slower than c1), and leave a Gm offset of about 1 uV. The model spends the 0.33 mV as an offset over the long intervals (40 to 120 ns) at each peak.
+- Over the first rising half cycle after rst the levels move 0.17 mV a token against the model's at full-scale slope (5.4 mV from 0.52 to 0.75 us), against 0.01 to 0.03 mV a token in the later rising halves, so part of the loop is still settling for a few hundred nanoseconds after release.
+- The loop residual has a bump between the calibration inputs. A dc run at 60 mV gave +88.6 ps at 3.77e6 V/s, where the table interpolates +7 ps, and the last tokens before each peak fall near that slope.
+
+Added to the model on the stored parameters, the rst level and the 60 mV row each bring the graze record at 1.009 to 1 token but move the reset record to 2, and with all three the record at 1.009 is back at 2, so none of them is in the model yet. They need a calibration with dc inputs of both signs and one near 60 mV, vos from the part of the interval difference that falls as 1/v^2, and the rst level of u from an operating point of the integrator with rst held and a dc input. The third comparator's extra token at 7.99 us (Comparator and loop timing) came from a model with the same double count, and that run has not been repeated.
 
 ## vcgen
 
