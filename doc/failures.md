@@ -200,6 +200,8 @@ The saved states before each stop show the same pattern. The step had grown to 0
 
 **With the chopper, router and toggle drawn, the 100 ps cap held.** The extracted cells moved the loop by 13 to 23 ps (loop testbench), and the encoder testbench at 100 ps then fitted a point off the graze bands at typical: the model gives 41.6 to 42.5 dB across f0/VC -0.4% to +0.4%, the transistors 40.5 dB, tracking 1 token and 0.12% of token total, with the main run at 1,230 s of analysis and 106,672 time points on a loaded machine. So every encoder run now takes the 100 ps cap. The plateau is still narrow, and the next change of the loop can put typical on a graze again, so the cap is checked with every change of a core cell.
 
+**A longer step cap buys little time.** The typical main deck of the encoder testbench, cut to 2 us (hand runs, stored netlist, one thread each on a loaded machine), took 296 s of analysis at the 100 ps cap (24,032 time points), 250 s at 200 ps (16,682) and 251 s at 400 ps (13,262). Matrix loading, which is the PSP evaluation, took 88% of the time, and the longer steps were paid back in rejected points and Newton iterations (63,525 against 77,236). At 200 ps the tokens already parted from the 100 ps run by one token within 1.5 us of release, and at 400 ps by two. So the cap stays at 100 ps, and the run time has to come from fewer devices.
+
 **reltol moves the token times.** Between reltol 1e-3 and 5e-4 the same 1.5 us run drifted by about 20 ps a token, and one token moved across the input's zero crossing. Because the model is calibrated from dc runs made at the same setting, this drift is mostly taken out, but it is one reason why the encoder bench keeps one setting for every run it makes.
 
 ## Layout
