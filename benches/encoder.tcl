@@ -121,9 +121,16 @@ proc write_calibration {prefix header codes supply} {
     set index 0
     foreach v $calibration_inputs {
         lappend names $prefix$index
+        set before [expr {$calibration_release * 0.8}]
         write_file $prefix$index.sp [encoder_deck "encoder, dc input $v V" $header $codes $supply \
             [input_sources {} $v] $calibration_release [list \
-            "save v(inc) v(dec)" "tran 0.2n $calibration_stop 0 $max_step" "echo \"cal_done = 1\"" \
+            "save v(inc) v(dec) v(xdut.th_p) v(xdut.th_n) v(xdut.tho_p) v(xdut.tho_n)" \
+            "tran 0.2n $calibration_stop 0 $max_step" \
+            "meas tran th_p find v(xdut.th_p) at=$before" \
+            "meas tran th_n find v(xdut.th_n) at=$before" \
+            "meas tran tho_p find v(xdut.tho_p) at=$before" \
+            "meas tran tho_n find v(xdut.tho_n) at=$before" \
+            "echo \"cal_done = 1\"" \
             "wrdata $prefix$index.txt v(inc) v(dec)"]]
         incr index
     }
@@ -153,9 +160,13 @@ proc log_value {text name} {
     }
     return $value
 }
-proc simulate {runs} {
+proc start_runs {runs} {
     set script {status=0; pids=""; for run in "$@"; do ngspice -b $run.sp -o $run.log & pids="$pids $!"; done; for pid in $pids; do wait $pid || status=1; done; exit $status}
-    catch {exec bash -c $script runs {*}$runs 2>@1}
+    return [open |[list bash -c $script runs {*}$runs 2>@1] r]
+}
+proc finish_runs {channel runs} {
+    catch {read $channel}
+    catch {close $channel}
     set failed {}
     foreach run $runs {
         set text [log_text $run]
@@ -166,12 +177,18 @@ proc simulate {runs} {
     }
     return $failed
 }
-proc simulate_or_stop {runs} {
-    set failed [simulate $runs]
+proc simulate {runs} {
+    return [finish_runs [start_runs $runs] $runs]
+}
+proc finish_or_stop {channel runs} {
+    set failed [finish_runs $channel $runs]
     if {[llength $failed]} {
         puts stderr "failed runs: $failed"
         exit 1
     }
+}
+proc simulate_or_stop {runs} {
+    finish_or_stop [start_runs $runs] $runs
 }
 
 cd $folder
@@ -224,13 +241,9 @@ puts "trim_gmos = [dict get $codes gmos]"
 set tone [list $tone_amplitude $tone_frequency 0]
 write_file main.sp [encoder_deck "encoder, full-scale tone" $header $codes $vdd \
     [input_sources [list $tone] 0] $release [list \
-    "save v(inc) v(dec) i(vdd) v(xdut.th_p) v(xdut.th_n) v(xdut.tho_p) v(xdut.tho_n)" \
+    "save v(inc) v(dec) i(vdd)" \
     "tran 0.2n $stop 0 $max_step" \
     "meas tran supply_current avg i(vdd) from=$release to=$stop" \
-    "meas tran th_p find v(xdut.th_p) at=[expr {$release * 0.8}]" \
-    "meas tran th_n find v(xdut.th_n) at=[expr {$release * 0.8}]" \
-    "meas tran tho_p find v(xdut.tho_p) at=[expr {$release * 0.8}]" \
-    "meas tran tho_n find v(xdut.tho_n) at=[expr {$release * 0.8}]" \
     "echo \"main_done = 1\"" \
     "wrdata main.txt v(inc) v(dec)" \
     "rusage all"]]
@@ -242,7 +255,7 @@ write_file comparator.sp [block_deck "comparator for its hysteresis" $header com
     $vctrim_levels]
 write_file lead.sp [block_deck "loaded integrator output for Ctot and the lead" $header lead.spice \
     [dict merge $vctrim_levels [dict create rz1 $rz1 rz0 $rz0]]]
-set runs [list main gm comparator lead]
+set runs [list gm comparator lead]
 
 # Review cases at typical, each a short run against the model: rst released off the input's peak
 # with a 2 mV input offset, and two tones in phase whose reversals fall inside the hysteresis bands.
@@ -265,13 +278,16 @@ if {$env(SIGNOFF_TEMP) == 27 && $vdd == $search_supply && $same_codes} {
     set calibration_prefix cal
     lappend runs {*}[write_calibration cal $header $codes $vdd]
 }
+
+# The main run goes on alone while the block runs, the fit, the model and the review cases are done,
+# since it takes far longer than any of them.
+set main_channel [start_runs main]
 simulate_or_stop $runs
 
-# block figures
-set main_log [log_text main]
-log_value $main_log main_done
-set vc [expr {([log_value $main_log th_p] - [log_value $main_log th_n]) / 2.0}]
-set vco [expr {([log_value $main_log tho_p] - [log_value $main_log tho_n]) / 2.0}]
+# block figures, the thresholds from the first calibration run before its release
+set threshold_log [log_text ${calibration_prefix}0]
+set vc [expr {([log_value $threshold_log th_p] - [log_value $threshold_log th_n]) / 2.0}]
+set vco [expr {([log_value $threshold_log tho_p] - [log_value $threshold_log tho_n]) / 2.0}]
 set gm_log [log_text gm]
 set a0 [log_value $gm_log a0]
 set k3 [log_value $gm_log k3]
@@ -279,11 +295,6 @@ set hysteresis [expr {[log_value [log_text comparator] hysteresis_mv] * 1e-3 / 2
 set lead_log [log_text lead]
 set lead [expr {[log_value $lead_log lead_ns] * 1e-9}]
 set ctot [expr {[log_value $lead_log ctot_pf] * 1e-12}]
-set power_uw [expr {-[log_value $main_log supply_current] * $vdd * 1e6}]
-if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $main_log -> main_seconds]
-        || ![regexp -line {^Transient timepoints = (\d+)} $main_log -> main_points]} {
-    error "no run time in the main run's log"
-}
 
 # calibration from the dc token periods, with the transconductor's own cubic term divided out
 set fit [fit_runs $calibration_prefix $vc $vdd $k3]
@@ -380,6 +391,14 @@ if {$review} {
 }
 
 # transistor tokens and the comparison
+finish_or_stop $main_channel main
+set main_log [log_text main]
+log_value $main_log main_done
+set power_uw [expr {-[log_value $main_log supply_current] * $vdd * 1e6}]
+if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $main_log -> main_seconds]
+        || ![regexp -line {^Transient timepoints = (\d+)} $main_log -> main_points]} {
+    error "no run time in the main run's log"
+}
 set tokens [measure::read_wrdata main.txt [expr {$vdd / 2.0}] $stop]
 measure::write_tokens transistor.tokens $tokens $stop
 set count_error [measure::count_error_tokens $tokens $model_tokens $release $stop]
