@@ -25,8 +25,10 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - ``make graze``: the model swept through level grazes in 0.01% steps of f0/VC (results in
        doc/sweeps.md). The encoder testbench at typical finds, with its own calibrated model, the
        tone amplitude nearest full scale where the model's overflow comparator acts in a 2 us
-       record, and runs the transistors there (row graze_tracking). The transistors part from the
-       model by 2 tokens near the input peaks, so the row is open (``encoder:spec:graze_tracking``).
+       record, and runs the transistors there (row graze_tracking). With the Gm's compression
+       counted once in the calibration, the stored record at 0.995 of full scale tracks to 1 token
+       (tcltest case graze-typical-run), but the search then moves to 1.009, where the model grazes
+       and the transistors do not, so the row is open (``encoder:spec:graze_tracking``).
        The logic testbench (row token_logic) checks the overflow token signs on transistors.
    * - 2
      - A comparator is high when rst falls; its swallowed rising edge and its falling edge put sd
