@@ -18,7 +18,7 @@ vinn innsrc 0 {vin_cm}
 rinp inpsrc inp 50
 rinn innsrc inn 50
 xchop inp inn gin_p gin_n hi lo vdd 0 chopper
-xint gin_p gin_n outp outn vcm ib_gm lo lo hi lo lo lo lo lo lo vdd 0 integrator
+xint gin_p gin_n outp outn vcm ib_gm iref lo lo hi lo lo lo lo lo lo vdd 0 integrator
 
 * the four comparators and the encoder's wire loads
 xcmp1 outp outn th_p th_n c1 ib_cmp1 vdd 0 comparator

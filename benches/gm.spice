@@ -22,7 +22,7 @@ rinn innsrc inn 50
 
 * chopper held straight, integrator on its own supply, rztrim code 1
 xchop inp inn gin_p gin_n hi lo vdd 0 chopper
-xint gin_p gin_n outp outn vcm ib lo lo hi lo lo lo lo lo lo vddi 0 integrator
+xint gin_p gin_n outp outn vcm ib iref lo lo hi lo lo lo lo lo lo vddi 0 integrator
 
 * the four comparators and the encoder's wire loads
 xcmp1 outp outn th_p th_n c1 ib_cmp1 vdd 0 comparator

@@ -16,7 +16,7 @@ vinn innsrc 0 0.8
 rinp inpsrc inp 50
 rinn innsrc inn 50
 xchop inp inn gin_p gin_n hi lo vdd 0 chopper
-xint gin_p gin_n outp outn vcm ib_gm lo lo hi g5 g4 g3 g2 g1 g0 vdd 0 integrator
+xint gin_p gin_n outp outn vcm ib_gm iref lo lo hi g5 g4 g3 g2 g1 g0 vdd 0 integrator
 vg5 g5 0 0
 vg4 g4 0 0
 vg3 g3 0 0

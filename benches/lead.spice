@@ -17,7 +17,7 @@ vinn innsrc 0 0.8
 rinp inpsrc inp 50
 rinn innsrc inn 50
 xchop inp inn gin_p gin_n hi lo vdd 0 chopper
-xint gin_p gin_n outp outn vcm ib_gm lo rz1 rz0 lo lo lo lo lo lo vdd 0 integrator
+xint gin_p gin_n outp outn vcm ib_gm iref lo rz1 rz0 lo lo lo lo lo lo vdd 0 integrator
 
 * every load that the encoder puts on the outputs
 xcmp1 outp outn th_p th_n c1 ib_cmp1 vdd 0 comparator

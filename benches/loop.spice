@@ -33,7 +33,7 @@ vvcm vcm 0 {vu_cm}
 xcmp up un thp thn c1 ibc vdd 0 comparator
 xtog c1 lo lo lo rst s sb sd sdb p n vdd 0 toggle
 xchop inp inn gin_p gin_n s sb vdd 0 chopper
-xint gin_p gin_n outp outn vcm ibg rsti lo hi lo lo lo lo lo lo vdd 0 integrator
+xint gin_p gin_n outp outn vcm ibg lo rsti lo hi lo lo lo lo lo lo vdd 0 integrator
 
 .control
 set num_threads=1

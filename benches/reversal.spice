@@ -26,7 +26,7 @@ rinn innsrc inn 50
 vs s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 vsb sb 0 pwl(0 0 20n 0 20.05n {vdd})
 xchop inp inn gin_p gin_n s sb vdd 0 chopper
-xint gin_p gin_n outp outn vcm ib_gm lo lo hi lo lo lo lo lo lo vdd 0 integrator
+xint gin_p gin_n outp outn vcm ib_gm iref lo lo hi lo lo lo lo lo lo vdd 0 integrator
 cwgp gin_p 0 10f
 cwgn gin_n 0 10f
 cws s 0 10f

@@ -8,7 +8,7 @@ xvcgen iref th_p th_n tho_p tho_n vcm vctrim2 vctrim1 vctrim0 vdd vss vcgen
 
 * chopper and integrator
 xchop inp inn gin_p gin_n s sb vdd vss chopper
-xint gin_p gin_n outp outn vcm ib_gm rst rztrim1 rztrim0 gmos5 gmos4 gmos3 gmos2 gmos1 gmos0 vdd vss integrator
+xint gin_p gin_n outp outn vcm ib_gm iref rst rztrim1 rztrim0 gmos5 gmos4 gmos3 gmos2 gmos1 gmos0 vdd vss integrator
 
 * main and overflow comparators
 xcmp1 outp outn th_p th_n c1 ib_cmp1 vdd vss comparator

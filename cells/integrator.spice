@@ -1,6 +1,6 @@
 * Gm-C integrator: degenerated NMOS pair, CMFB-driven PMOS loads, Rz + C per side
 
-.subckt integrator inp inn outp outn vcm ib rst rztrim1 rztrim0 gmos5 gmos4 gmos3 gmos2 gmos1 gmos0 vdd vss
+.subckt integrator inp inn outp outn vcm ib iref rst rztrim1 rztrim0 gmos5 gmos4 gmos3 gmos2 gmos1 gmos0 vdd vss
 
 * bias from ib
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA diode, 1 um unit fingers in moderate inversion
@@ -114,17 +114,42 @@ XMZ2 rz1b rztrim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 XMZ3 rz1b rztrim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
 
 * Gm offset DAC
-* Unit sinks are long narrow mirrors of the ib diode. The LSB is set by W/L only roughly.
-XMD0 x0 ib vss vss sg13_lv_nmos w=0.15u l=30u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 unit
-XMD1 x1 ib vss vss sg13_lv_nmos w=0.3u l=30u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 units
-XMD2 x2 ib vss vss sg13_lv_nmos w=0.6u l=30u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4 units
-XMD3 x3 ib vss vss sg13_lv_nmos w=1.2u l=30u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 8 units
-XMD4 x4 ib vss vss sg13_lv_nmos w=2.4u l=30u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 16 units
-XMW0 dac gmos0 x0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
-XMW1 dac gmos1 x1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
-XMW2 dac gmos2 x2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
-XMW3 dac gmos3 x3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
-XMW4 dac gmos4 x4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bit switch
+* The offset current moves by only a few percent from 27 C and 1.2 V to either corner, while ib
+* moves by -22 to +30%, so the DAC takes its current from the external iref instead. Every ladder
+* device has a gate on vcgen's iref diode and the same 4 um length as its units. Bit 4 then moves
+* by -5 to -9% at slow_cold and under 2% at fast_hot from its value at 27 C and 1.2 V, against -13%
+* and +22% for mirrors of ib (gm_offset testbench circuit, 8 samples, schematic). An R-2R ladder
+* divides the current down to the LSB, because a unit that small would need a 200 um channel.
+* The bit devices run in weak inversion with 0.6 V more Vds than the series devices, and their
+* channel-length modulation gains them 8 to 15%. Narrower bit devices take that back and leave a
+* ratio near 1.9 between bits, so mismatch opens no gap between codes.
+XML0 a0 iref vss vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series, two vcgen units, so each node splits its current in half
+XML1 a1 iref a0 vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XML0
+XML2 a2 iref a1 vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XML0
+XML3 a3 iref a2 vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XML0
+XML4 a4 iref a3 vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XML0
+XMD4 x4 iref a0 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 4, about 90 nA sunk at typical
+XMD3 x3 iref a1 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 3
+XMD2 x2 iref a2 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 2
+XMD1 x1 iref a3 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 1
+XMD0 x0 iref a4 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ bit 0, about 7 nA sunk at typical
+XMDT vcm iref a4 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ termination
+
+* bit switches
+* An unselected bit flows from vcm, which keeps its drain at the output's voltage. Every other
+* bit then keeps its share, so the bits add up as the trim search assumes.
+XMW0 dac gmos0 x0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW1 dac gmos1 x1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW2 dac gmos2 x2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW3 dac gmos3 x3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW4 dac gmos4 x4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMV0 vcm gmos0 x0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMV1 vcm gmos1 x1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMV2 vcm gmos2 x2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMV3 vcm gmos3 x3 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMV4 vcm gmos4 x4 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* sign
 XMG1 outn gmos5 dac vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 high sinks from outn, so u rises
 XMG2 outp g5b dac vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 low sinks from outp
 XMG3 g5b gmos5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter

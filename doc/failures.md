@@ -71,6 +71,39 @@ The last try is the nearest. Its weak-inversion pair has a gm that follows ib ov
 
 Together they give 119 nA, as the whole cell does. The input pair alone is 1.7 mV at the input, and its area is held down by the current reversal after a chopper flip. Note also that the offset's own drift to the corner (up to 24 nA at fast_hot) would miss the row at the present A0 even with a DAC that tracked perfectly. A reference that adds a Vgs/R current to the ib copy only moved its falling part by 10% over the corners, and one mismatch sample lost its first operating point. Not fixed: the row needs A0 near 100 to 150 at the locked corners, a DAC reference that is flat in temperature to a few percent, a step near 8 nA, and a smaller offset, mostly from a larger input pair, which then has to be made fast enough in some other way.
 
+**The gmos trim needs a flat reference, a finer step and a smaller offset.** We first worked out what the residual needs, in the gm_offset testbench's own terms, where the offset current is half the difference of the held output currents and u is that current over the held differential conductance g. The row then asks for a held residual within 0.5 VC g. Sample by sample, g at the corner is 0.11 to 0.18 uS at typical (two samples reach 1.9 and 6 uS), 0.13 to 0.42 uS at slow_cold and 0.46 to 0.57 uS at fast_hot, so the residual must stay within 2.1 to 3.5, 2.5 to 8 and 8.7 to 11 nA. The three parts of the residual are the quantization, the range and the drift from the search condition to the corner.
+
+| Need | Figure | Consequence |
+|---|---|---|
+| step | half a step within 2.1 nA at the lowest g at typical | step of 4 nA or less |
+| range | offset sigma 134, 119 and 152 nA at typical, slow_cold and fast_hot, 8 samples up to 273 nA | 31 steps of 4 nA cover 124 nA, so the offset sigma must fall to about 40 nA to cover three sigma |
+| drift of the DAC | the offset moves by -5 to -4% on average at both corners | a DAC current flat in temperature and supply to a few percent, not one that follows ib |
+| drift of the offset | the rest moves at random, sigma about 5 nA at slow_cold and 11 nA at fast_hot | only a smaller mismatch shrinks it, by the same factor of about 3 |
+
+The offset drift was taken from a drift deck built from the gm_offset testbench circuit, with the offset current, Gm, ib, the bit currents and g at 27 C and 1.2 V and again at the corner, on the same 8 samples. With the DAC off, the offset moves by +0.4, -10.3, -25.4, -4.1, -0.3, -2.7, +3.8 and -4.4 nA at slow_cold and by -16.1, -0.5, -12.2, -23.1, -2.1, +3.1, +5.7 and +5.1 nA at fast_hot, from offsets of -160 to +273 nA. A fit against the offset at 27 C gives -4% at fast_hot and about -5% at slow_cold, and the rest does not follow the offset at all. The same deck with mismatch on one device group at a time shows why. The input pair, the tails and the CMFB loads each drift by 5 to 7 nA sigma at fast_hot, and a group's drift has no relation to its own offset (the tails of sample 5 go from +13.6 to -2.1 nA), because Vt mismatch and beta mismatch scale differently with temperature. Meanwhile ib moves by +30% at fast_hot and -22% at slow_cold and Gm by +5% and 0%, so of the references at hand the external iref is the nearest to what the offset does.
+
+Fix, first part: the DAC now takes its current from iref through a new integrator port, iref, that sits on vcgen's iref diode. An R-2R ladder of devices with the same 4 um length as the vcgen units divides it down, and each unselected bit flows from vcm, so the bits keep their share and add up. At typical sample 1 the bits are 45.1 nA for bit 4 and 3.8 nA for bit 0 in the testbench's terms, against 568 and 37 nA before. Over the 8 samples bit 4 moves by -5 to -9% at slow_cold and by -0.4 to +1.6% at fast_hot, against -13% and +22% before (drift deck). A first ladder of 1u/10u units gave a ratio of about 2.3 between bits and lost 30% of bit 0 at fast_hot. The bit devices run in weak inversion with 0.6 V more Vds than the series devices, and the kit's long devices still gain 8 to 15% from that, more so in the cold, so the units were matched to vcgen's length and the bit devices made narrower. The coding is the same sign and magnitude, and the trim search already uses the measured bit currents, so the ratio of about 1.9 between bits needs no change there.
+
+With this DAC alone the row is met by the samples inside the DAC's range and missed by the others (gm_offset testbench, 8 samples a corner, schematic).
+
+| Corner | u_over_vc, samples 1 to 8 | Before |
+|---|---|---|
+| typical | 0.149, 34.1, 0.095, 17.7, 0.202, 0.178, 0.689, 0.154 | up to 2.45 |
+| slow_cold | 0.007, 21.2, 0.078, 9.71, 0.244, 0.630, 0.101, 1.05 | up to 5.83 |
+| fast_hot | 0.744, 9.14, 0.189, 5.04, 0.004, 0.177, 0.844, 0.376 | up to 4.20 |
+
+Samples 2, 4 and 7 are beyond the range of about 90 nA (offsets of 239, 196 and -143 nA at typical), though sample 7 at slow_cold passes on its large g. Sample 6 at slow_cold, sample 8 at slow_cold and sample 1 at fast_hot hold a code that fitted at 27 C and miss by the offset's own drift (-2.7, -4.4 and -14.4 nA at g of 0.13, 0.20 and 0.55 uS). Gm, HD3, the CMFB phase margin and the current reversal are unchanged (gm and cmfb testbenches and a hand run of the reversal deck under the gm header at every corner).
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| gm_us, before and after | 61.979, 61.974 | 55.961, 55.956 | 72.853, 72.861 |
+| hd3_dbc, after | -61.6 | -52.2 | -67.3 |
+| a0, before and after | 338, 382 | 142, 163 | 133, 137 |
+| phase_margin_deg, after | 79.9 | 82.9 | 77.6 |
+| reversal_ns, before and after | 0.2229, 0.2231 | 0.2355, 0.2357 | 0.2206, 0.2209 |
+
+A0 rises because the dumped bit currents, 0 to 190 nA by code, pull vcm down by up to 4 mV. The outputs carry the same switches as before, so their capacitance has not changed. Not fixed: the offset itself. Both the range and the random drift need the offset sigma near 40 nA, a third of today's. The input pair alone gives 104 nA and would need about nine times its area, and the tails and CMFB loads would need three to four times theirs, which has still to be weighed against the reversal time, the HD3 at slow_cold and the CMFB pole at cmg.
+
 ## Comparator and loop timing
 
 **The first comparator took 4.5 ns.** Its 2u/3u pairs on 10 uA tails and a near-latching hysteresis stage met the offset row (sigma 3.1 to 3.7 mV) but not the speed, and at slow_cold it failed outright (sigma 16 mV, 3 of 30 samples never tripped). A first stage set to latch gave 6 to 8 ns, because the off side's node slewed 0.2 to 0.4 V. At a quarter of the current the overflow comparators had -25 mV of built-in offset, more than their margin, so all four now run at 10 uA.
