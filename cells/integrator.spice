@@ -3,10 +3,10 @@
 .subckt integrator inp inn outp outn vcm ib iref rst rztrim1 rztrim0 gmos5 gmos4 gmos3 gmos2 gmos1 gmos0 vdd vss
 
 * bias from ib
-XMB0 ib ib vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA diode, 1 um unit fingers in moderate inversion
-XMB1 nbp ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA into the fixed-load diode, so XMNI steers a sixth of the fixed-load current
-XMB3 cs1 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
-XMB4 cs2 ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA sense tail
+XMB0 ib ib vss vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ 10 uA diode, 2u/8u unit fingers in moderate inversion, four times the area of 1u/4u against tail mismatch
+XMB1 nbp ib vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA into the fixed-load diode, so XMNI steers a sixth of the fixed-load current
+XMB3 cs1 ib vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA sense tail
+XMB4 cs2 ib vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA sense tail
 
 * cross-coupled tail, a fixed fraction of the fixed-load current
 XMPX nx nbp vdd vdd sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of XMPF1, 1.5 uA
@@ -21,8 +21,8 @@ XRD s1 s2 vss rppd w=1u l=38.8u b=0 m=1 $ about 10 kOhm, sets Gm with 2/gm
 * the current reversal after a chopper flip to 1.5 ns. A bypass of that size across XRD cancels
 * the pole.
 XCBY s1 s2 cap_cmim w=8.2u l=8.2u $ 0.1 pF
-XMT1 s1 ib vss vss sg13_lv_nmos w=18u l=4u ng=18 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 45 uA tail against the 12.6 uA full-scale swing, HD3 at slow_cold where ib is 6.7 uA
-XMT2 s2 ib vss vss sg13_lv_nmos w=18u l=4u ng=18 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ matches XMT1
+XMT1 s1 ib vss vss sg13_lv_nmos w=36u l=8u ng=18 as=12.2p ad=12.2p ps=72.7u pd=72.7u $ 45 uA tail against the 12.6 uA full-scale swing, HD3 at slow_cold where ib is 6.7 uA, 2u/8u fingers halve its share of the Gm offset
+XMT2 s2 ib vss vss sg13_lv_nmos w=36u l=8u ng=18 as=12.2p ad=12.2p ps=72.7u pd=72.7u $ matches XMT1
 
 * self-cascode on the input pair
 * The wide upper device runs in weak inversion with a lower Vgs than XM1, so XM1 sits at
@@ -114,12 +114,12 @@ XMZ2 rz1b rztrim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 XMZ3 rz1b rztrim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
 
 * Gm offset DAC
-* The offset current moves by only a few percent from 27 C and 1.2 V to either corner, while ib
-* moves by -22 to +30%, so the DAC takes its current from the external iref instead. Every ladder
-* device has a gate on vcgen's iref diode and the same 4 um length as its units. Bit 4 then moves
-* by -5 to -9% at slow_cold and under 2% at fast_hot from its value at 27 C and 1.2 V, against -13%
-* and +22% for mirrors of ib (gm_offset testbench circuit, 8 samples, schematic). An R-2R ladder
-* divides the current down to the LSB, because a unit that small would need a 200 um channel.
+* The offset current keeps its size to within about 5% from 27 C and 1.2 V to either corner,
+* while ib moves by -22 to +30%, so the DAC takes its current from the external iref instead.
+* Every ladder device has a gate on vcgen's iref diode and the same 4 um length as its units.
+* Bit 4 then moves by -2.5 to -4.9% at slow_cold and under 1.2% at fast_hot (gm_offset testbench
+* circuit, 8 samples, schematic). An R-2R ladder divides the current down to the LSB, because a
+* unit that small would need a 200 um channel.
 * The bit devices run in weak inversion with 0.6 V more Vds than the series devices, and their
 * channel-length modulation gains them 8 to 15%. Narrower bit devices take that back and leave a
 * ratio near 1.9 between bits, so mismatch opens no gap between codes.
@@ -136,22 +136,35 @@ XMD0 x0 iref a4 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XMDT vcm iref a4 vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ termination
 
 * bit switches
-* An unselected bit flows from vcm, which keeps its drain at the output's voltage. Every other
-* bit then keeps its share, so the bits add up as the trim search assumes.
-XMW0 dac gmos0 x0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMW1 dac gmos1 x1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMW2 dac gmos2 x2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMW3 dac gmos3 x3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMW4 dac gmos4 x4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PMOS switches keep each bit device's drain within a few mV of vcm at every supply. NMOS
+* switches at 1.08 V left it near 0.5 V and the bits lost 5% to channel-length modulation.
+* An unselected bit flows from vcm, so every other bit keeps its share and the bits add up.
+XMW0 dac b0b x0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW1 dac b1b x1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW2 dac b2b x2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW3 dac b3b x3 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW4 dac b4b x4 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMV0 vcm gmos0 x0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMV1 vcm gmos1 x1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMV2 vcm gmos2 x2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMV3 vcm gmos3 x3 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMV4 vcm gmos4 x4 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* bit inverters
+XMI0 b0b gmos0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJ0 b0b gmos0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI1 b1b gmos1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJ1 b1b gmos1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2 b2b gmos2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJ2 b2b gmos2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI3 b3b gmos3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJ3 b3b gmos3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI4 b4b gmos4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJ4 b4b gmos4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * sign
-XMG1 outn gmos5 dac vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 high sinks from outn, so u rises
-XMG2 outp g5b dac vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 low sinks from outp
+XMG1 outn g5b dac vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 high sinks from outn, so u rises
+XMG2 outp gmos5 dac vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gmos5 low sinks from outp
 XMG3 g5b gmos5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
 XMG4 g5b gmos5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
 

@@ -71,38 +71,47 @@ The last try is the nearest. Its weak-inversion pair has a gm that follows ib ov
 
 Together they give 119 nA, as the whole cell does. The input pair alone is 1.7 mV at the input, and its area is held down by the current reversal after a chopper flip. Note also that the offset's own drift to the corner (up to 24 nA at fast_hot) would miss the row at the present A0 even with a DAC that tracked perfectly. A reference that adds a Vgs/R current to the ib copy only moved its falling part by 10% over the corners, and one mismatch sample lost its first operating point. Not fixed: the row needs A0 near 100 to 150 at the locked corners, a DAC reference that is flat in temperature to a few percent, a step near 8 nA, and a smaller offset, mostly from a larger input pair, which then has to be made fast enough in some other way.
 
-**The gmos trim needs a flat reference, a finer step and a smaller offset.** We first worked out what the residual needs, in the gm_offset testbench's own terms, where the offset current is half the difference of the held output currents and u is that current over the held differential conductance g. The row then asks for a held residual within 0.5 VC g. Sample by sample, g at the corner is 0.11 to 0.18 uS at typical (two samples reach 1.9 and 6 uS), 0.13 to 0.42 uS at slow_cold and 0.46 to 0.57 uS at fast_hot, so the residual must stay within 2.1 to 3.5, 2.5 to 8 and 8.7 to 11 nA. The three parts of the residual are the quantization, the range and the drift from the search condition to the corner.
+**The gmos trim needs a flat reference, a finer step and a smaller offset.** We first worked out what the residual needs, in the gm_offset testbench's own terms, where the offset current is half the difference of the held output currents and u is that current over the held differential conductance g. The row then asks for a held residual within 0.5 VC g. Sample by sample, g at the corner is 0.11 to 0.18 uS at typical (two samples reach 1.9 and 6 uS), 0.13 to 0.42 uS at slow_cold and 0.46 to 0.57 uS at fast_hot, so the residual must stay within 2.1 to 3.5, 2.5 to 8 and 8.7 to 11 nA. Three things add to it: the quantization, the range and the drift from the search condition to the corner.
 
 | Need | Figure | Consequence |
 |---|---|---|
-| step | half a step within 2.1 nA at the lowest g at typical | step of 4 nA or less |
+| step | half a step within 2.1 nA at the lowest g at typical | a step of 4 nA or less |
 | range | offset sigma 134, 119 and 152 nA at typical, slow_cold and fast_hot, 8 samples up to 273 nA | 31 steps of 4 nA cover 124 nA, so the offset sigma must fall to about 40 nA to cover three sigma |
-| drift of the DAC | the offset moves by -5 to -4% on average at both corners | a DAC current flat in temperature and supply to a few percent, not one that follows ib |
+| drift of the DAC | the offset keeps its size to within about 5% on average at both corners | a DAC current flat in temperature and supply to a few percent, not one that follows ib |
 | drift of the offset | the rest moves at random, sigma about 5 nA at slow_cold and 11 nA at fast_hot | only a smaller mismatch shrinks it, by the same factor of about 3 |
 
-The offset drift was taken from a drift deck built from the gm_offset testbench circuit, with the offset current, Gm, ib, the bit currents and g at 27 C and 1.2 V and again at the corner, on the same 8 samples. With the DAC off, the offset moves by +0.4, -10.3, -25.4, -4.1, -0.3, -2.7, +3.8 and -4.4 nA at slow_cold and by -16.1, -0.5, -12.2, -23.1, -2.1, +3.1, +5.7 and +5.1 nA at fast_hot, from offsets of -160 to +273 nA. A fit against the offset at 27 C gives -4% at fast_hot and about -5% at slow_cold, and the rest does not follow the offset at all. The same deck with mismatch on one device group at a time shows why. The input pair, the tails and the CMFB loads each drift by 5 to 7 nA sigma at fast_hot, and a group's drift has no relation to its own offset (the tails of sample 5 go from +13.6 to -2.1 nA), because Vt mismatch and beta mismatch scale differently with temperature. Meanwhile ib moves by +30% at fast_hot and -22% at slow_cold and Gm by +5% and 0%, so of the references at hand the external iref is the nearest to what the offset does.
+The drift came from a deck built from the gm_offset testbench circuit, which measures the offset current, Gm, ib, each bit's current and g at 27 C and 1.2 V and again at the corner, on the row's 8 samples. With the DAC off, the offset moved by +0.4, -10.3, -25.4, -4.1, -0.3, -2.7, +3.8 and -4.4 nA at slow_cold and by -16.1, -0.5, -12.2, -23.1, -2.1, +3.1, +5.7 and +5.1 nA at fast_hot, from offsets of -160 to +273 nA. A fit against the offset at 27 C gives about -4% at both corners, and the rest does not follow the offset at all. The same deck with mismatch on one device group at a time shows why. The input pair, the tails and the CMFB loads each drift by 5 to 7 nA sigma at fast_hot, and a group's drift bears no relation to its own offset (the tails of sample 5 go from +13.6 to -2.1 nA), because Vt mismatch and beta mismatch scale differently with temperature. Meanwhile ib moves by +30% at fast_hot and -22% at slow_cold, and Gm by +5% and 0%. Of the references at hand, the external iref is the nearest to what the offset does.
 
-Fix, first part: the DAC now takes its current from iref through a new integrator port, iref, that sits on vcgen's iref diode. An R-2R ladder of devices with the same 4 um length as the vcgen units divides it down, and each unselected bit flows from vcm, so the bits keep their share and add up. At typical sample 1 the bits are 45.1 nA for bit 4 and 3.8 nA for bit 0 in the testbench's terms, against 568 and 37 nA before. Over the 8 samples bit 4 moves by -5 to -9% at slow_cold and by -0.4 to +1.6% at fast_hot, against -13% and +22% before (drift deck). A first ladder of 1u/10u units gave a ratio of about 2.3 between bits and lost 30% of bit 0 at fast_hot. The bit devices run in weak inversion with 0.6 V more Vds than the series devices, and the kit's long devices still gain 8 to 15% from that, more so in the cold, so the units were matched to vcgen's length and the bit devices made narrower. The coding is the same sign and magnitude, and the trim search already uses the measured bit currents, so the ratio of about 1.9 between bits needs no change there.
+Fix: the DAC now takes its current from iref through a new integrator port, iref, that sits on vcgen's iref diode. An R-2R ladder of devices with the same 4 um length as the vcgen units divides it down. The bit switches and the sign switches are PMOS, and an unselected bit flows from vcm, so every bit device keeps its drain near vcm at every supply and the bits add up. The coding is still sign and magnitude with the bits adding, and the trim search already uses the measured bit currents, so the ratio of about 1.9 between bits needs no change there. The tails and the ib mirrors now use 2u/8u fingers, four times the area at the same current, which took the offset sigma of the row's samples to 91, 82 and 103 nA (gm_offset testbench). Three versions came before this one.
 
-With this DAC alone the row is met by the samples inside the DAC's range and missed by the others (gm_offset testbench, 8 samples a corner, schematic).
+| Try | Result |
+|---|---|
+| ladder of 1u/10u units, NMOS switches, unselected bits into vdd | a ratio of about 2.3 between bits, and bit 0 lost 30% at fast_hot, because the bit devices run in weak inversion with 0.6 V more Vds than the series devices and the kit's long devices still gain 8 to 15% from it |
+| units matched to vcgen's 0.5u/4u and narrower bit devices | the ladder alone holds its current to -1.3 and +1.4% at -20 and 85 C (tt), but in the cell bit 4 lost 5 to 9% at slow_cold, because the NMOS switches need their Vgs at 1.08 V and pull the bit drains down to about 0.5 V |
+| a 1.44 times larger input pair (10.8u/1.8u), 3u/2u CMFB loads | the CMFB phase margin fell to 0 deg, the tails carried 16 uA more, and A0 fell to 121 to 222 at typical (gm and cmfb testbenches). With the tails alone fixed, the larger pair still took A0 from 372 to 204, and 13.5u/1.5u took it to 105, because the pair's size sets the self-cascode's share of the output conductance that the cross pair cancels |
 
-| Corner | u_over_vc, samples 1 to 8 | Before |
-|---|---|---|
-| typical | 0.149, 34.1, 0.095, 17.7, 0.202, 0.178, 0.689, 0.154 | up to 2.45 |
-| slow_cold | 0.007, 21.2, 0.078, 9.71, 0.244, 0.630, 0.101, 1.05 | up to 5.83 |
-| fast_hot | 0.744, 9.14, 0.189, 5.04, 0.004, 0.177, 0.844, 0.376 | up to 4.20 |
+With PMOS switches, bit 4 moves by -2.5 to -4.9% at slow_cold and by -0.6 to +1.2% at fast_hot from its value at 27 C and 1.2 V, against -13% and +22% before. At typical sample 1 the bits are 3.8, 8.0, 12.8, 21.7 and 45.7 nA, against 37 to 568 nA before, so the step is 3.8 nA and the range about 90 nA. The row now reads as below (gm_offset testbench, 8 samples a corner, schematic).
 
-Samples 2, 4 and 7 are beyond the range of about 90 nA (offsets of 239, 196 and -143 nA at typical), though sample 7 at slow_cold passes on its large g. Sample 6 at slow_cold, sample 8 at slow_cold and sample 1 at fast_hot hold a code that fitted at 27 C and miss by the offset's own drift (-2.7, -4.4 and -14.4 nA at g of 0.13, 0.20 and 0.55 uS). Gm, HD3, the CMFB phase margin and the current reversal are unchanged (gm and cmfb testbenches and a hand run of the reversal deck under the gm header at every corner).
+| Corner | u_over_vc, samples 1 to 8 | Missed | Before |
+|---|---|---|---|
+| typical | 0.167, 14.8, 0.000, 1.54, 0.219, 0.098, 0.210, 0.136 | 2 | 6, up to 2.45 |
+| slow_cold | 0.059, 8.27, 0.004, 0.582, 0.604, 0.413, 0.161, 0.669 | 4 | 5, up to 5.83 |
+| fast_hot | 0.401, 4.75, 0.082, 0.122, 0.092, 0.319, 0.338, 0.185 | 1 | 6, up to 4.20 |
+
+Sample 2 (159 nA at typical) and sample 4 (100 nA) lie beyond the range. Samples 5 and 8 at slow_cold hold a code that fitted at 27 C and miss by the offset's own drift (-1.4 and -4.2 nA) together with the DAC's -3% at g of 0.17 and 0.20 uS. The rest of the integrator is held (gm and cmfb testbenches, a hand run of the reversal deck and of the lead deck under the gm testbench's corner header, schematic).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gm_us, before and after | 61.979, 61.974 | 55.961, 55.956 | 72.853, 72.861 |
-| hd3_dbc, after | -61.6 | -52.2 | -67.3 |
-| a0, before and after | 338, 382 | 142, 163 | 133, 137 |
-| phase_margin_deg, after | 79.9 | 82.9 | 77.6 |
-| reversal_ns, before and after | 0.2229, 0.2231 | 0.2355, 0.2357 | 0.2206, 0.2209 |
+| gm_us, before and after | 61.979, 61.772 | 55.961, 55.892 | 72.853, 72.923 |
+| hd3_dbc, before and after | -61.6, -62.2 | -52.2, -52.6 | -67.6, -61.7 |
+| a0, before and after | 338, 372 | 142, 155 | 133, 135 |
+| phase_margin_deg, before and after | 79.9, 79.7 | 83.0, 82.8 | 77.6, 77.6 |
+| reversal_ns, before and after | 0.2229, 0.2220 | 0.2355, 0.2346 | 0.2206, 0.2212 |
+| Ctot on each output (pF), before and after | 0.9358, 0.9357 | 0.9954, 0.9954 | 0.9143, 0.9141 |
 
-A0 rises because the dumped bit currents, 0 to 190 nA by code, pull vcm down by up to 4 mV. The outputs carry the same switches as before, so their capacitance has not changed. Not fixed: the offset itself. Both the range and the random drift need the offset sigma near 40 nA, a third of today's. The input pair alone gives 104 nA and would need about nine times its area, and the tails and CMFB loads would need three to four times theirs, which has still to be weighed against the reversal time, the HD3 at slow_cold and the CMFB pole at cmg.
+The lead at typical moved from 2.021 to 2.007 ns. Note that the dumped bit currents, 0 to 190 nA by code, pull vcm down by up to 4 mV (0.8046 to 0.8008 V at typical, gm testbench), which is where most of the rise in A0 comes from.
+
+Not fixed: the offset itself. Both the range and the random drift need the offset sigma near 40 nA. The input pair alone gives about 104 nA and would need about nine times its area, while twice its area already makes the reversal 0.31 ns (reversal deck, typical), and any change in its size upsets the cancellation that sets A0. A larger pair therefore has to come together with a new self-cascode and cross-pair balance, checked at the crossed corners as well. A ladder of 1.25 or 2 times the current would cover sample 4, and at 2 times sample 2, but the step grows with it, and an offline pick from the drift deck's bit currents still gives four misses in each case.
 
 ## Comparator and loop timing
 
