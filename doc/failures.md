@@ -111,7 +111,7 @@ Sample 2 (159 nA at typical) and sample 4 (100 nA) lie beyond the range. Samples
 
 The lead at typical moved from 2.021 to 2.007 ns. Note that the dumped bit currents, 0 to 190 nA by code, pull vcm down by up to 4 mV (0.8046 to 0.8008 V at typical, gm testbench), which is where most of the rise in A0 comes from.
 
-Not fixed: the offset itself. Both the range and the random drift need the offset sigma near 40 nA. The input pair alone gives about 104 nA and would need about nine times its area, while twice its area already makes the reversal 0.31 ns (reversal deck, typical), and any change in its size upsets the cancellation that sets A0. A larger pair therefore has to come together with a new self-cascode and cross-pair balance, checked at the crossed corners as well. A ladder of 1.25 or 2 times the current would cover sample 4, and at 2 times sample 2, but the step grows with it, and an offline pick from the drift deck's bit currents still gives four misses in each case.
+Not fixed: the offset itself. Both the range and the random drift need the offset sigma near 40 nA. The input pair alone gives about 104 nA and would need about nine times its area, while twice its area already makes the reversal 0.31 ns (reversal deck, typical), and any change in its size upsets the cancellation that sets A0. A larger pair therefore has to come together with a new self-cascode and cross-pair balance, checked at the crossed corners as well. A ladder of twice the current (7.6 nA step) covers samples 2 and 4 but still misses seven times in all, at 0.715 for typical sample 5, 0.867, 0.662, 1.47 and 0.514 for slow_cold samples 2, 6, 7 and 8, and 0.812 and 0.677 for fast_hot samples 2 and 4 (gm_offset testbench), so the finer step was kept.
 
 ## Comparator and loop timing
 
