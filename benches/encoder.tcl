@@ -12,7 +12,7 @@ set record 8e-6
 set stop [expr {$release + $record}]
 set tone_amplitude 0.2
 set tone_frequency 500e3
-set calibration_inputs {0.02 0.1 0.2}
+set calibration_inputs {0.02 0.1 0.2 -0.2}
 set calibration_release 0.2e-6
 set calibration_length 1.5e-6
 set calibration_stop [expr {$calibration_release + $calibration_length}]
@@ -290,14 +290,10 @@ set fit [fit_runs $calibration_prefix $vc $vdd $k3]
 measure::print_calibration $fit
 
 # model on the same stimulus, noise off
-set delay_table {}
-foreach row [lsort -real -index 1 [dict get $fit residuals]] {
-    lassign $row v slope residual
-    lappend delay_table [list $slope [expr {$lead + $residual}]]
-}
+set delay_table [measure::delay_table $fit $lead]
 set parameters [dict create \
     f0 [expr {[dict get $fit f0_over_vc] * $vc}] vc $vc vco $vco hyst $hysteresis hyst_o $hysteresis \
-    a0 $a0 k3 $k3 vos [dict get $fit vos] rzc $lead delay $delay_table \
+    a0 $a0 k3 $k3 vos 0 rzc $lead delay $delay_table \
     token_delay 0 tone [list [list $tone_amplitude $tone_frequency 0]] dc 0 release $release stop $stop]
 
 # The token delay, from the crossing to the inc or dec edge, comes from the full-scale calibration

@@ -1,25 +1,25 @@
-# Calibration of f0/vc, vos and the loop-delay residual from token times at dc inputs.
+# Calibration of f0/vc and the loop-delay residual from token times at dc inputs.
 #
-# With a dc input v the integrator ramps alternately with the chopper straight, at the slope
-# sa = 2 pi f0 |v + vos|, and reversed, at sb = 2 pi f0 |v - vos|. A comparator fires rzc early and
-# the chopper turns tloop late, so each end overshoots the level by slope times the residual
-# r = tloop - rzc, and every ramp travels
+# With a dc input v the integrator ramps at s = 2 pi f0 |v| in either chopper state. A comparator
+# fires rzc early and the chopper turns tloop late, so the ramp that a reversal starts runs on past
+# its level by s r, with r = tloop - rzc for that reversal, and ends at the other level 2 vc / s + 2 r
+# after the token that started it. The straight and reversed token intervals Ta and Tb, averaged over
+# a run, therefore give
 #
-#     D = 2 vc + sa r + sb r
+#     Ta + Tb = 2 / (pi (f0/vc) |v|) + 4 r          r = (r_straight + r_reversed) / 2
+#     skew = (Tb - Ta) / 2 = r_reversed - r_straight
 #
-# The straight ramp lasts D/sa and the reversed one D/sb. Between two tokens the shifts of the two
-# ends cancel when r is the same at both slopes, so the mean straight and reversed token intervals
-# Ta and Tb give
-#
-#     vos = v (Tb - Ta) / (Ta + Tb)
-#     (Ta + Tb) (1 - (vos/v)^2) = 2 / (pi (f0/vc) |v|) + 4 r
-#
-# A straight-line fit of the left side against 1/|v| over the runs gives f0/vc from its slope, and
-# each run's distance above the 1/|v| term gives the residual at that run's slope. The small run
-# pins f0/vc and the large runs the residual. The integrator leak changes the period only in second
+# A straight-line fit of Ta + Tb against 1/|v| over the runs gives f0/vc from its slope, and each
+# run's distance above the 1/|v| term gives the residual at that run's slope. The small run pins
+# f0/vc and the large runs the residual. The integrator leak changes the period only in second
 # order, by about (vc/(a0 v))^2 / 3.
 #
-# The transconductor's cubic term scales both slopes by 1 + k3 v^2, which the model applies on its
+# The loop is not the same in both directions. Runs of either sign at slow_cold differ by 13 to
+# 15 ps in r and by 24 against 100 ps in Tb - Ta, so the slope of each row carries the sign of v
+# and the model takes the rows of the input's own sign. A Gm offset would also part Ta from Tb, but
+# with runs of both signs it comes out near 1 uV, so the difference is all timing.
+#
+# The transconductor's cubic term scales the slopes by 1 + k3 v^2, which the model applies on its
 # own. With k3 from the gm testbench the fit divides it out, so the residual keeps only the loop's
 # timing. Left in, it reads as a residual that grows with the slope (about 30 ps at 200 mV with
 # k3 = -0.25), and the model then counts the compression twice.
@@ -29,11 +29,12 @@ namespace eval ::measure {}
 # runs is a list of {v times}: the differential dc input and the token times after release. rst
 # leaves s low, so the first ramp is reversed and the first token ends it; the interval after an
 # even-numbered token (0, 2, ...) is then a straight ramp. vc is only used to express the slopes.
+# Each row of residuals is {v slope residual skew}, the slope signed like v.
 proc ::measure::fit_calibration {runs {vc 0.04} {k3 0.0}} {
     variable pi
     set inputs {}
     set periods {}
-    set offsets {}
+    set skews {}
     foreach run $runs {
         lassign $run v times
         if {$v == 0.0} {
@@ -60,49 +61,93 @@ proc ::measure::fit_calibration {runs {vc 0.04} {k3 0.0}} {
         set reversed [expr {$reversed / $pairs}]
         lappend inputs $v
         lappend periods [expr {$straight + $reversed}]
-        lappend offsets [expr {$v * ($reversed - $straight) / ($straight + $reversed)}]
+        lappend skews [expr {($reversed - $straight) / 2.0}]
     }
-    if {[llength [lsort -unique -real [lmap v $inputs {expr {abs($v)}}]]] < 2} {
-        error "the fit needs runs at two or more different |v|"
-    }
-
-    set vos [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-
-    # least squares of (Ta + Tb)(1 - (vos/v)^2) = alpha / (|v| (1 + k3 v^2)) + beta
-    set xs {}
-    set ys {}
-    foreach v $inputs period $periods {
-        lappend xs [expr {1.0 / (abs($v) * (1.0 + $k3 * $v ** 2))}]
-        lappend ys [expr {$period * (1.0 - ($vos / $v) ** 2)}]
-    }
-    set count [llength $xs]
-    set x_mean [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set y_mean [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    # Least squares of Ta + Tb = alpha / (|v| (1 + k3 v^2)) + beta, with its own beta for each sign
+    # of v, so a run of the other sign moves the residuals and not f0/vc.
+    set xs [lmap v $inputs {expr {1.0 / (abs($v) * (1.0 + $k3 * $v ** 2))}}]
     set sxx 0.0
     set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
-        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    foreach sign {1 -1} {
+        set group [lsearch -all -exact [lmap v $inputs {expr {$v > 0 ? 1 : -1}}] $sign]
+        if {[llength $group] == 0} {
+            continue
+        }
+        set x_mean [expr {[tcl::mathop::+ {*}[lmap i $group {lindex $xs $i}]] / [llength $group]}]
+        set y_mean [expr {[tcl::mathop::+ {*}[lmap i $group {lindex $periods $i}]] / [llength $group]}]
+        foreach i $group {
+            set sxx [expr {$sxx + ([lindex $xs $i] - $x_mean) ** 2}]
+            set sxy [expr {$sxy + ([lindex $xs $i] - $x_mean) * ([lindex $periods $i] - $y_mean)}]
+        }
+    }
+    if {$sxx == 0.0} {
+        error "the fit needs runs of one sign at two or more different |v|"
     }
     set alpha [expr {$sxy / $sxx}]
     set f0_over_vc [expr {2.0 / ($pi * $alpha)}]
 
     set residuals {}
-    foreach v $inputs x $xs y $ys {
-        set slope [expr {2.0 * $pi * $f0_over_vc * $vc / $x}]
-        lappend residuals [list $v $slope [expr {($y - $alpha * $x) / 4.0}]]
+    foreach v $inputs x $xs y $periods skew $skews {
+        set slope [expr {($v > 0 ? 2.0 : -2.0) * $pi * $f0_over_vc * $vc / $x}]
+        lappend residuals [list $v $slope [expr {($y - $alpha * $x) / 4.0}] $skew]
     }
-    return [dict create f0_over_vc $f0_over_vc vos $vos residuals $residuals]
+    return [dict create f0_over_vc $f0_over_vc residuals $residuals]
 }
 
 proc ::measure::print_calibration {fit {channel stdout}} {
     puts $channel [format "f0/vc = %.6g 1/(V s)" [dict get $fit f0_over_vc]]
-    puts $channel [format "vos = %.4f mV" [expr {1e3 * [dict get $fit vos]}]]
-    puts $channel [format "%10s  %12s  %12s" "v (mV)" "slope (V/s)" "tloop - rzc (ps)"]
+    puts $channel [format "%10s  %12s  %12s  %12s" "v (mV)" "slope (V/s)" "tloop - rzc (ps)" "skew (ps)"]
     foreach row [dict get $fit residuals] {
-        lassign $row v slope residual
-        puts $channel [format "%10.3f  %12.4g  %12.2f" [expr {1e3 * $v}] $slope [expr {1e12 * $residual}]]
+        lassign $row v slope residual skew
+        puts $channel [format "%10.3f  %12.4g  %12.2f  %12.2f" [expr {1e3 * $v}] $slope \
+            [expr {1e12 * $residual}] [expr {1e12 * $skew}]]
     }
+}
+
+# The model's loop-delay rows {slope straight reversed}: the lead plus each run's residual, split by
+# its skew into the delay into either chopper state. A falling input takes the rising rows moved by
+# the mean difference of its own runs from the rising run of the same |v|, because that difference
+# stays within a few picoseconds across the slopes while the residual itself has a bump between the
+# inputs that one falling run cannot follow.
+proc ::measure::delay_table {fit lead} {
+    set rising [dict create]
+    set falling [dict create]
+    foreach row [dict get $fit residuals] {
+        lassign $row v slope residual skew
+        dict set [expr {$v > 0 ? "rising" : "falling"}] [expr {abs($v)}] [list $slope $residual $skew]
+    }
+
+    set rows {}
+    dict for {magnitude row} $rising {
+        lassign $row slope residual skew
+        lappend rows [list $slope [expr {$lead + $residual - $skew / 2.0}] [expr {$lead + $residual + $skew / 2.0}]]
+    }
+    if {[dict size $rising] == 0 || [dict size $falling] == 0} {
+        dict for {magnitude row} $falling {
+            lassign $row slope residual skew
+            lappend rows [list $slope [expr {$lead + $residual - $skew / 2.0}] [expr {$lead + $residual + $skew / 2.0}]]
+        }
+        return [lsort -real -index 0 $rows]
+    }
+
+    # falling rows: the rising ones moved by the mean shift and given the falling runs' own skew
+    set shifts {}
+    set skews {}
+    dict for {magnitude row} $falling {
+        if {![dict exists $rising $magnitude]} {
+            error "the falling run at |v| = $magnitude has no rising run of the same |v|"
+        }
+        lappend shifts [expr {[lindex $row 1] - [lindex [dict get $rising $magnitude] 1]}]
+        lappend skews [lindex $row 2]
+    }
+    set shift [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
+    set skew [expr {[tcl::mathop::+ {*}$skews] / [llength $skews]}]
+    dict for {magnitude row} $rising {
+        lassign $row slope residual
+        set delay [expr {$lead + $residual + $shift}]
+        lappend rows [list [expr {-$slope}] [expr {$delay - $skew / 2.0}] [expr {$delay + $skew / 2.0}]]
+    }
+    return [lsort -real -index 0 $rows]
 }
 
 # Delay from the comparator crossing to the token edge. The model's dc run at the calibration's own

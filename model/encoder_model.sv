@@ -1,8 +1,9 @@
 // Real-number model of the chopped Gm-C level-crossing encoder, run in Icarus from a parameter file.
 // Between events the integrator is linear with a known input, so we solve each interval in closed
 // form and find the next comparator crossing with a forward scan and a bracket narrowed to 1 ps.
-// A rising comparator edge is a token. It toggles s, which reaches the integrator tloop(slope)
-// later, and the routing state sd loads the new s as the event ends.
+// A rising comparator edge is a token. It toggles s, which reaches the integrator tloop later, read
+// from a table by slope, direction of the input and the new chopper state, and the routing state sd
+// loads the new s as the event ends.
 
 module encoder_model;
 
@@ -23,8 +24,9 @@ module encoder_model;
   integer seed = 1;
   real tone_amplitude[MAX_TONES], tone_frequency[MAX_TONES], tone_phase[MAX_TONES];
   int tone_count = 0;
-  real delay_slope[MAX_DELAYS], delay_value[MAX_DELAYS];
-  int delay_count = 0;
+  // delay rows of a rising input (INC tokens) from index 0, of a falling one from MAX_DELAYS
+  real delay_slope[2 * MAX_DELAYS], delay_straight[2 * MAX_DELAYS], delay_reversed[2 * MAX_DELAYS];
+  int rising_rows = 0, falling_rows = 0;
 
   // parameter file reading
   string line_words[$];
@@ -116,7 +118,7 @@ module encoder_model;
   task automatic read_parameters(input string file_name);
     integer file;
     string line, key;
-    int line_number;
+    int line_number, row;
     real values[3];
 
     file = $fopen(file_name, "r");
@@ -140,15 +142,20 @@ module encoder_model;
         tone_phase[tone_count] = values[2];
         tone_count++;
       end else if (key == "delay") begin
-        if (line_words.size() != 3) fail($sformatf("line %0d: delay takes SLOPE SECONDS", line_number));
-        if (delay_count == MAX_DELAYS) fail($sformatf("line %0d: more than %0d delay points", line_number, MAX_DELAYS));
+        if (line_words.size() != 3 && line_words.size() != 4)
+          fail($sformatf("line %0d: delay takes SLOPE SECONDS [REVERSED_SECONDS]", line_number));
         parse_number(line_words[1], key, line_number, values[0]);
         parse_number(line_words[2], key, line_number, values[1]);
-        if (values[0] <= 0.0) fail($sformatf("line %0d: delay slope must be positive", line_number));
-        if (values[1] < 0.0) fail($sformatf("line %0d: negative delay", line_number));
-        delay_slope[delay_count] = values[0];
-        delay_value[delay_count] = values[1];
-        delay_count++;
+        values[2] = values[1];
+        if (line_words.size() == 4) parse_number(line_words[3], key, line_number, values[2]);
+        if (values[0] == 0.0) fail($sformatf("line %0d: delay slope must not be zero", line_number));
+        if (values[1] < 0.0 || values[2] < 0.0) fail($sformatf("line %0d: negative delay", line_number));
+        if ((values[0] > 0.0 ? rising_rows : falling_rows) == MAX_DELAYS)
+          fail($sformatf("line %0d: more than %0d delay points of one sign", line_number, MAX_DELAYS));
+        row = values[0] > 0.0 ? rising_rows++ : MAX_DELAYS + falling_rows++;
+        delay_slope[row] = $abs(values[0]);
+        delay_straight[row] = values[1];
+        delay_reversed[row] = values[2];
       end else begin
         if (line_words.size() != 2) fail($sformatf("line %0d: %s takes one value", line_number, key));
         parse_number(line_words[1], key, line_number, values[0]);
@@ -177,7 +184,7 @@ module encoder_model;
     $fclose(file);
 
     foreach (required_keys[i]) require(required_keys[i]);
-    if (delay_count == 0) fail("missing key 'delay'");
+    if (rising_rows + falling_rows == 0) fail("missing key 'delay'");
 
     if (f0 <= 0.0) fail("f0 must be positive");
     if (vc <= 0.0) fail("vc must be positive");
@@ -193,36 +200,53 @@ module encoder_model;
 
   // Loop delay table
 
-  task automatic sort_delays;
-    real slope, value;
+  task automatic sort_delays(input int first, input int count);
+    real slope, straight, reversed;
     int j;
-    for (int i = 1; i < delay_count; i++) begin
+    for (int i = first + 1; i < first + count; i++) begin
       slope = delay_slope[i];
-      value = delay_value[i];
+      straight = delay_straight[i];
+      reversed = delay_reversed[i];
       j = i - 1;
-      while (j >= 0 && delay_slope[j] > slope) begin
+      while (j >= first && delay_slope[j] > slope) begin
         delay_slope[j + 1] = delay_slope[j];
-        delay_value[j + 1] = delay_value[j];
+        delay_straight[j + 1] = delay_straight[j];
+        delay_reversed[j + 1] = delay_reversed[j];
         j--;
       end
       delay_slope[j + 1] = slope;
-      delay_value[j + 1] = value;
+      delay_straight[j + 1] = straight;
+      delay_reversed[j + 1] = reversed;
     end
-    for (int i = 1; i < delay_count; i++)
+    for (int i = first + 1; i < first + count; i++)
       if (delay_slope[i] == delay_slope[i - 1]) fail("two delay points at the same slope");
   endtask
 
-  // linear in log(slope), clamped at both ends
-  function automatic real loop_delay(input real slope);
+  function automatic real row_delay(input int row, input bit straight);
+    return straight ? delay_straight[row] : delay_reversed[row];
+  endfunction
+
+  // Linear in log(slope), clamped at both ends. The rows follow the direction of the input (the
+  // sign of the token) and the chopper state that the reversal turns to, because the calibration
+  // found the loop a few tens of picoseconds longer or shorter in each case. A table with rows of
+  // one sign only serves both directions.
+  function automatic real loop_delay(input real slope, input bit falling, input bit straight);
+    int first, last;
     real fraction;
-    if (slope <= delay_slope[0]) return delay_value[0];
-    if (slope >= delay_slope[delay_count - 1]) return delay_value[delay_count - 1];
-    for (int i = 0; i < delay_count - 1; i++)
+    if ((falling && falling_rows > 0) || rising_rows == 0) begin
+      first = MAX_DELAYS;
+      last = MAX_DELAYS + falling_rows - 1;
+    end else begin
+      first = 0;
+      last = rising_rows - 1;
+    end
+    if (slope <= delay_slope[first]) return row_delay(first, straight);
+    for (int i = first; i < last; i++)
       if (slope < delay_slope[i + 1]) begin
         fraction = $ln(slope / delay_slope[i]) / $ln(delay_slope[i + 1] / delay_slope[i]);
-        return delay_value[i] + fraction * (delay_value[i + 1] - delay_value[i]);
+        return row_delay(i, straight) + fraction * (row_delay(i + 1, straight) - row_delay(i, straight));
       end
-    return delay_value[delay_count - 1];
+    return row_delay(last, straight);
   endfunction
 
   // Forcing terms
@@ -426,7 +450,7 @@ module encoder_model;
     if (token > 0) inc_count++;
     else dec_count++;
     s = !s;
-    schedule_reversal(event_time + loop_delay($abs(sample_slope)), s);
+    schedule_reversal(event_time + loop_delay($abs(sample_slope), token < 0, s), s);
     sd = s;
   endtask
 
@@ -540,7 +564,8 @@ module encoder_model;
     if (!$value$plusargs("params=%s", parameter_name)) fail("missing +params=FILE");
     if (!$value$plusargs("tokens=%s", token_name)) fail("missing +tokens=FILE");
     read_parameters(parameter_name);
-    sort_delays();
+    sort_delays(0, rising_rows);
+    sort_delays(MAX_DELAYS, falling_rows);
     omega0 = 2.0 * PI * f0;
     leak = omega0 / a0;
     build_forcing();

@@ -179,6 +179,54 @@ test delay-clamped {slopes beyond the table take its end value} -body {
     expr {abs([mean_interval $clamped] - $period) < 1e-13}
 } -result 1
 
+# Rows by direction and state. At 0.1 V and 10 MHz each ramp takes 2 vc / s = 12.73 ns plus twice
+# its reversal's residual: 0.2 and 0.3 ns into the straight and reversed states for a rising input,
+# 0.1 and 0.4 ns for a falling one, against rzc = 0.5 ns.
+proc intervals {tokens} {
+    set times [lmap token $tokens {lindex $token 0}]
+    set straight {}
+    set reversed {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        lappend [expr {$i % 2 ? "straight" : "reversed"}] [expr {[lindex $times $i] - [lindex $times [expr {$i - 1}]]}]
+    }
+    list [expr {[tcl::mathop::+ {*}$straight] / [llength $straight]}] \
+        [expr {[tcl::mathop::+ {*}$reversed] / [llength $reversed]}]
+}
+
+test delay-direction-state {each direction and chopper state takes its own delay} -body {
+    set table {{1e6 0.7e-9 0.8e-9} {-1e6 0.6e-9 0.9e-9}}
+    set ramp [expr {2.0 * 0.04 / (2.0 * $pi * 10e6 * 0.1)}]
+    set result {}
+    foreach v {0.1 -0.1} residuals {{0.2e-9 0.3e-9} {0.1e-9 0.4e-9}} {
+        lassign [intervals [measure::run_model [ideal dc $v rzc 0.5e-9 delay $table]]] straight reversed
+        lappend result [expr {abs($straight - $ramp - 2.0 * [lindex $residuals 0]) < 1e-13}] \
+            [expr {abs($reversed - $ramp - 2.0 * [lindex $residuals 1]) < 1e-13}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test delay-one-direction {rows of one sign serve both directions} -body {
+    set rising [measure::run_model [ideal dc 0.1 rzc 0.5e-9 delay {{1e6 0.7e-9 0.8e-9}}]]
+    set falling [measure::run_model [ideal dc -0.1 rzc 0.5e-9 delay {{-1e6 0.7e-9 0.8e-9}}]]
+    expr {[intervals $rising] eq [intervals $falling]}
+} -result 1
+
+# The slow_cold encoder testbench run: with one calibration run at -0.2 V the model's falling input
+# keeps its own shorter loop, and the full-scale record tracks to one token. Fitted on the rising
+# runs alone, the falling tokens each took about 2 (13 ps) s of extra travel, the levels drifted
+# about 9 mV a microsecond against the transistors', and the record parted by 2 tokens.
+test slow-cold-run {the model tracks the slow_cold run's full-scale record to one token} -body {
+    set parameters [measure::read_params [file join $cases slow_cold_run.params]]
+    set transistor [measure::read_tokens [file join $cases slow_cold_run.tokens]]
+    set model [measure::run_model $parameters]
+    set rising [dict replace $parameters delay [lmap row [dict get $parameters delay] {
+        if {[lindex $row 0] < 0} continue
+        set row
+    }]]
+    list [measure::count_error_tokens $transistor $model 0.5e-6 8.5e-6] \
+        [measure::count_error_tokens $transistor [measure::run_model $rising] 0.5e-6 8.5e-6]
+} -result {1 2}
+
 # Noise
 
 test noise-seeded {the noise draw repeats with its seed and changes with another} -body {
