@@ -12,7 +12,7 @@ set record 8e-6
 set stop [expr {$release + $record}]
 set tone_amplitude 0.2
 set tone_frequency 500e3
-set calibration_inputs {0.02 0.1 0.2 -0.2}
+set calibration_inputs {0.02 0.06 0.1 0.2 -0.2}
 set calibration_release 0.2e-6
 set calibration_length 1.5e-6
 set calibration_stop [expr {$calibration_release + $calibration_length}]

@@ -14,10 +14,12 @@
 # f0/vc and the large runs the residual. The integrator leak changes the period only in second
 # order, by about (vc/(a0 v))^2 / 3.
 #
-# The loop is not the same in both directions. Runs of either sign at slow_cold differ by 13 to
-# 15 ps in r and by 24 against 100 ps in Tb - Ta, so the slope of each row carries the sign of v
-# and the model takes the rows of the input's own sign. A Gm offset would also part Ta from Tb, but
-# with runs of both signs it comes out near 1 uV, so the difference is all timing.
+# The loop is not the same in both directions, because a falling input pairs each comparator with
+# the other edge of s. In the slow_cold encoder testbench a run at -v had r 10 to 15 ps shorter
+# than the run at +v and Tb - Ta of 97 to 105 ps against 24 to 36 ps (20, 100 and 200 mV), so the
+# slope of each row carries the sign of v and the model takes the rows of the input's own sign.
+# A Gm offset would also part Ta from Tb, but by an amount that falls as 1/v^2, and that difference
+# stays nearly constant from 20 to 200 mV. The model therefore gets a skew and no Gm offset.
 #
 # The transconductor's cubic term scales the slopes by 1 + k3 v^2, which the model applies on its
 # own. With k3 from the gm testbench the fit divides it out, so the residual keeps only the loop's
@@ -106,9 +108,9 @@ proc ::measure::print_calibration {fit {channel stdout}} {
 
 # The model's loop-delay rows {slope straight reversed}: the lead plus each run's residual, split by
 # its skew into the delay into either chopper state. A falling input takes the rising rows moved by
-# the mean difference of its own runs from the rising run of the same |v|, because that difference
-# stays within a few picoseconds across the slopes while the residual itself has a bump between the
-# inputs that one falling run cannot follow.
+# the mean difference of its own runs from the rising runs of the same |v|. At slow_cold that
+# difference stayed within 10 to 15 ps from 20 to 200 mV, while the residual itself rises by
+# 160 ps between 20 and 60 mV, which one falling run could not follow.
 proc ::measure::delay_table {fit lead} {
     set rising [dict create]
     set falling [dict create]

@@ -120,12 +120,12 @@ test fit-slow-cold {the slow_cold calibration runs part by sign} -body {
     }
     set runs [lmap v [dict keys $runs] {list $v [dict get $runs $v]}]
     set fit [measure::fit_calibration $runs 0.0332901 -0.244836]
-    set rising [measure::fit_calibration [lrange $runs 0 2] 0.0332901 -0.244836]
+    set rising [measure::fit_calibration [lrange $runs 0 3] 0.0332901 -0.244836]
     set rows [dict get $fit residuals]
     list [expr {[relative [dict get $fit f0_over_vc] [dict get $rising f0_over_vc]] < 1e-12}] \
-        [format %.1f [expr {1e12 * ([lindex $rows 3 2] - [lindex $rows 2 2])}]] \
+        [format %.1f [expr {1e12 * ([lindex $rows 4 2] - [lindex $rows 3 2])}]] \
         [lmap row $rows {format %.0f [expr {1e12 * [lindex $row 3]}]}]
-} -result {1 -13.0 {12 18 12 53}}
+} -result {1 -13.0 {12 13 18 12 53}}
 
 # The model at dc, fitted back: f0 = 10 MHz, vc = 40 mV, and a loop of 0.58 ns into the straight
 # state and 0.62 ns into the reversed one against rzc = 0.5 ns, so a residual of 0.1 ns and a skew

@@ -23,6 +23,18 @@ proc mean_interval {tokens} {
     expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}
 }
 
+# mean straight and reversed token intervals; the first token after release turns s high
+proc intervals {tokens} {
+    set times [lmap token $tokens {lindex $token 0}]
+    set straight {}
+    set reversed {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        lappend [expr {$i % 2 ? "straight" : "reversed"}] [expr {[lindex $times $i] - [lindex $times [expr {$i - 1}]]}]
+    }
+    list [expr {[tcl::mathop::+ {*}$straight] / [llength $straight]}] \
+        [expr {[tcl::mathop::+ {*}$reversed] / [llength $reversed]}]
+}
+
 # Token count and period at dc
 
 test period-dc {a dc input gives one token every 2 vc / (2 pi f0 v)} -body {
@@ -134,23 +146,25 @@ test queue {an event while a reversal is pending} -body {
 } -result {2 1 -1 1 1 1}
 
 # The typical encoder run's own fit, with k3 divided out: a dc input at each calibration level must
-# give back 2 vc / s + 2 (delay - rzc), where s = 2 pi f0 v (1 + k3 v^2) is the slope of the row.
+# give back straight and reversed token intervals of 2 vc / |s| + 2 (delay - rzc), where
+# s = 2 pi f0 v (1 + k3 v^2) is the slope of the row, negative for a falling input.
 test calibration-replay {the model replays the calibration runs it was fitted to} -body {
     set parameters [dict merge [measure::read_params [file join $cases typical_run.params]] \
         {a0 1e9 vos 0 tone {} release 0.2e-6 stop 1.7e-6}]
     set omega0 [expr {2.0 * $pi * [dict get $parameters f0]}]
     set k3 [dict get $parameters k3]
     lmap row [dict get $parameters delay] {
-        lassign $row slope delay
+        lassign $row slope straight reversed
         set v [expr {$slope / $omega0}]
         for {set i 0} {$i < 20} {incr i} {
             set v [expr {$slope / ($omega0 * (1.0 + $k3 * $v * $v))}]
         }
-        set tokens [measure::run_model [dict replace $parameters dc $v]]
-        set fitted [expr {2.0 * [dict get $parameters vc] / $slope + 2.0 * ($delay - [dict get $parameters rzc])}]
-        expr {abs([mean_interval $tokens] / $fitted - 1.0) < 1e-5}
+        set ramp [expr {2.0 * [dict get $parameters vc] / abs($slope) - 2.0 * [dict get $parameters rzc]}]
+        lassign [intervals [measure::run_model [dict replace $parameters dc $v]]] straight_interval reversed_interval
+        expr {abs($straight_interval / ($ramp + 2.0 * $straight) - 1.0) < 1e-5
+            && abs($reversed_interval / ($ramp + 2.0 * $reversed) - 1.0) < 1e-5}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # The same run at 0.995 of full scale, where the model with the compression counted twice met its
 # overflow comparator at the 2 us peak and parted from the transistors by 2 tokens.
@@ -182,16 +196,6 @@ test delay-clamped {slopes beyond the table take its end value} -body {
 # Rows by direction and state. At 0.1 V and 10 MHz each ramp takes 2 vc / s = 12.73 ns plus twice
 # its reversal's residual: 0.2 and 0.3 ns into the straight and reversed states for a rising input,
 # 0.1 and 0.4 ns for a falling one, against rzc = 0.5 ns.
-proc intervals {tokens} {
-    set times [lmap token $tokens {lindex $token 0}]
-    set straight {}
-    set reversed {}
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        lappend [expr {$i % 2 ? "straight" : "reversed"}] [expr {[lindex $times $i] - [lindex $times [expr {$i - 1}]]}]
-    }
-    list [expr {[tcl::mathop::+ {*}$straight] / [llength $straight]}] \
-        [expr {[tcl::mathop::+ {*}$reversed] / [llength $reversed]}]
-}
 
 test delay-direction-state {each direction and chopper state takes its own delay} -body {
     set table {{1e6 0.7e-9 0.8e-9} {-1e6 0.6e-9 0.9e-9}}
@@ -211,10 +215,10 @@ test delay-one-direction {rows of one sign serve both directions} -body {
     expr {[intervals $rising] eq [intervals $falling]}
 } -result 1
 
-# The slow_cold encoder testbench run: with one calibration run at -0.2 V the model's falling input
-# keeps its own shorter loop, and the full-scale record tracks to one token. Fitted on the rising
-# runs alone, the falling tokens each took about 2 (13 ps) s of extra travel, the levels drifted
-# about 9 mV a microsecond against the transistors', and the record parted by 2 tokens.
+# The slow_cold encoder testbench run: with its calibration run at -0.2 V the model's falling input
+# keeps its own loop, 13 ps shorter, and the full-scale record tracks to one token. With the rising
+# rows alone every DEC token took 2 (13 ps) s of extra travel, the levels drifted about 9 mV a
+# microsecond against the transistors', and the record parted by 2 tokens.
 test slow-cold-run {the model tracks the slow_cold run's full-scale record to one token} -body {
     set parameters [measure::read_params [file join $cases slow_cold_run.params]]
     set transistor [measure::read_tokens [file join $cases slow_cold_run.tokens]]
