@@ -159,6 +159,29 @@ The graze row is still missed. At 1.009 of full scale the model grazes at the fi
 
 Added to the model on the stored parameters, the rst level and the 60 mV row each bring the graze record at 1.009 to 1 token but move the reset record to 2, and with all three the record at 1.009 is back at 2, so none of them is in the model yet. They need a calibration with dc inputs of both signs and one near 60 mV, vos from the part of the interval difference that falls as 1/v^2, and the rst level of u from an operating point of the integrator with rst held and a dc input. The third comparator's extra token at 7.99 us (Comparator and loop timing) came from a model with the same double count, and that run has not been repeated.
 
+**At slow_cold the falling half cycles ran on a shorter loop than the calibration measured.** The encoder testbench at slow_cold (chopper, router and toggle extracted, the rest schematic) gave 707 transistor tokens against 704 from the model, and the running counts parted by 2 tokens. We paired the stored tokens by their running count and turned each time difference into a level through the input's integral. The transistors' levels drifted 8.7 mV a microsecond against the model's, and a steady drift fitted them better (3.3 mV rms) than a step at each turn of the integral (4.2 mV rms). The turns themselves behaved as the model expects. On the main deck rerun to 1.5 us with the loop nodes saved, c1 crossed VC for the last time before the 1.0 us turn at 1.7e6 V/s, y fell to -3.8 mV at the turn, 34 mV below the release point, and c1 fired again at 1.4e6 V/s. The comparator took 4.1 and 4.2 ns for these two tokens against 2.5 ns at full-scale slope, and the levels stepped by only 3 to 4 mV across the turn.
+
+The dc calibration used positive inputs only, so it measured the loop of a rising input, where c1 turns s low and c2 turns it high. A falling input pairs each comparator with the other edge of s. Copies of the calibration decks at -20, -100 and -200 mV gave token periods 60, 39 and 52 ps shorter than at the same positive input, so each reversal is 10 to 15 ps shorter, and a straight-to-reversed difference Tb - Ta of 97 to 105 ps against 24 to 36 ps. The model used the rising loop for both directions, so every DEC token took 2 (13 ps) s of extra travel. The Tb - Ta difference barely changes from 20 to 200 mV, so it is timing and not the Gm offset vos that the model had carried. At typical and fast_hot the -200 mV run differs from the +200 mV run by +0.6 and -4.2 ps in r, with Tb - Ta of 102 and 88 ps against 52 and 18 ps.
+
+Fix: the calibration adds dc runs at -0.2 V and at 0.06 V. The fit gives f0/vc from the runs of each sign about their own mean, so the falling run moves the residuals and not f0/vc, and it keeps the straight and reversed intervals apart as a skew in place of vos. The model reads its loop delay by slope, by the sign of the token and by the chopper state that the reversal turns to (tcltest cases delay-direction-state, delay-one-direction, fit-signs, fit-slow-cold, delay-table-falling and slow-cold-run). A falling input takes the rising rows moved by the -0.2 V run's difference, because one falling run cannot follow the rising residual's bump. The 0.06 V run measures that bump, which rises by 160 ps above the 20 mV residual at slow_cold (684 against 523 ps), 118 ps at typical and 73 ps at fast_hot. Reprocessing the stored encoder testbench runs with the added dc runs (no new main simulation) gives:
+
+| Figure | before | after |
+|---|---|---|
+| count error, slow_cold (707 transistor tokens) | 2 (704 model tokens) | 1 (707) |
+| count error at f0/VC -0.4% to +0.4% in 0.1% steps, slow_cold | 2 at all nine | 1 at five, 2 at four |
+| level drift against the transistors, slow_cold | 8.7 mV/us | 0.1 mV/us |
+| count error, typical and fast_hot | 1, 1 | 1, 1 |
+| count error at f0/VC -0.4% to +0.4%, typical and fast_hot | 1 at all nine, 1 at eight | 1 at all nine, 1 at seven |
+| reset, two_tone and graze at 0.995 records (typical) | 1, 1, 1 | 1, 1, 1 |
+| model SNDR, slow_cold (transistors 37.8 dB) | 36.3 dB | 36.6 dB |
+| model SNDR, typical (transistors 40.5 dB) | 41.2 dB | 40.8 dB |
+| model SNDR, fast_hot (transistors 43.5 dB) | 44.1 dB | 42.4 dB |
+| graze point found by the testbench's search | 1.009 | 0.991 |
+
+The -0.2 V run alone was not enough. It brought slow_cold to 1 token, but the falling rows then carried the rising table's missing bump, and the reset record at typical and the main record at fast_hot (model SNDR 39.0 dB, a graze at the 6 us turn) went to 2 tokens. A full falling table from -20, -100 and -200 mV runs tracked no better at slow_cold (2 tokens at the nominal f0/VC) and costs two more runs a corner. The rst level was also tried. On the 1.5 us rerun rst leaves y and u at -4.4 mV at release, and starting the model there only moved which f0/VC points of the slow_cold record give 2 tokens, so it is not in the model.
+
+Two smaller errors remain at slow_cold. The first two tokens after release leave the transistors' levels about 6 mV above the model's for the rest of the record, and the fitted token delay (4.09 ns) takes that offset in along with the true output delay. The transistors' output delay also grows from 3.3 ns at full-scale slope to 5.0 ns at the turns, where the model's is constant. The graze row is not rerun. In CI the testbench will run the transistors at 0.991 of full scale, which no stored run covers.
+
 ## vcgen
 
 **The tap-select vcgen cost a quarter of the encoder's simulation time.** Its first cut picked each of the four thresholds from a 32-tap rppd ladder through an 8:1 tree of transmission gates, 124 MOS devices and 49 resistors that ngspice evaluates at every time step although they never move. Fix: a current DAC instead of a tap selector. The ladder keeps four fixed resistors, and vctrim switches whole mirror units (35 + 4 code of 47) into it, steering unused units past it. The cell now has 24 MOS devices and 6 resistors, and th_p - th_n runs from 59.5 to 106.7 mV in 6.74 mV steps with 79.8 mV at code 3 (hand operating-point run, typical).
