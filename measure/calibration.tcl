@@ -119,35 +119,29 @@ proc ::measure::delay_table {fit lead} {
         dict set [expr {$v > 0 ? "rising" : "falling"}] [expr {abs($v)}] [list $slope $residual $skew]
     }
 
-    set rows {}
-    dict for {magnitude row} $rising {
-        lassign $row slope residual skew
-        lappend rows [list $slope [expr {$lead + $residual - $skew / 2.0}] [expr {$lead + $residual + $skew / 2.0}]]
-    }
-    if {[dict size $rising] == 0 || [dict size $falling] == 0} {
-        dict for {magnitude row} $falling {
-            lassign $row slope residual skew
-            lappend rows [list $slope [expr {$lead + $residual - $skew / 2.0}] [expr {$lead + $residual + $skew / 2.0}]]
-        }
-        return [lsort -real -index 0 $rows]
-    }
-
-    # falling rows: the rising ones moved by the mean shift and given the falling runs' own skew
+    # shift and skew of the falling runs against their rising partners
     set shifts {}
     set skews {}
-    dict for {magnitude row} $falling {
-        if {![dict exists $rising $magnitude]} {
-            error "the falling run at |v| = $magnitude has no rising run of the same |v|"
+    if {[dict size $rising] > 0} {
+        dict for {magnitude row} $falling {
+            if {![dict exists $rising $magnitude]} {
+                error "the falling run at |v| = $magnitude has no rising run of the same |v|"
+            }
+            lappend shifts [expr {[lindex $row 1] - [lindex [dict get $rising $magnitude] 1]}]
+            lappend skews [lindex $row 2]
         }
-        lappend shifts [expr {[lindex $row 1] - [lindex [dict get $rising $magnitude] 1]}]
-        lappend skews [lindex $row 2]
     }
-    set shift [expr {[tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
-    set skew [expr {[tcl::mathop::+ {*}$skews] / [llength $skews]}]
-    dict for {magnitude row} $rising {
-        lassign $row slope residual
-        set delay [expr {$lead + $residual + $shift}]
-        lappend rows [list [expr {-$slope}] [expr {$delay - $skew / 2.0}] [expr {$delay + $skew / 2.0}]]
+
+    set rows {}
+    dict for {magnitude row} [expr {[dict size $rising] > 0 ? $rising : $falling}] {
+        lassign $row slope residual skew
+        set delay [expr {$lead + $residual}]
+        lappend rows [list $slope [expr {$delay - $skew / 2.0}] [expr {$delay + $skew / 2.0}]]
+        if {[llength $shifts] > 0} {
+            set delay [expr {$delay + [tcl::mathop::+ {*}$shifts] / [llength $shifts]}]
+            set skew [expr {[tcl::mathop::+ {*}$skews] / [llength $skews]}]
+            lappend rows [list [expr {-$slope}] [expr {$delay - $skew / 2.0}] [expr {$delay + $skew / 2.0}]]
+        }
     }
     return [lsort -real -index 0 $rows]
 }
