@@ -178,7 +178,7 @@ Fix: the calibration adds dc runs at -0.2 V and at 0.06 V. The fit gives f0/vc f
 | model SNDR, fast_hot (transistors 43.5 dB) | 44.1 dB | 42.4 dB |
 | graze point found by the testbench's search | 1.009 | 0.991 |
 
-The -0.2 V run alone was not enough. It brought slow_cold to 1 token, but the falling rows then carried the rising table's missing bump, and the reset record at typical and the main record at fast_hot (model SNDR 39.0 dB, a graze at the 6 us turn) went to 2 tokens. A full falling table from -20, -100 and -200 mV runs tracked no better at slow_cold (2 tokens at the nominal f0/VC) and costs two more runs a corner. The rst level was also tried. On the 1.5 us rerun rst leaves y and u at -4.4 mV at release, and starting the model there only moved which f0/VC points of the slow_cold record give 2 tokens, so it is not in the model.
+The -0.2 V run alone was not enough. It brought slow_cold to 1 token, but the falling rows then carried the rising table's missing bump, and the reset record at typical and the main record at fast_hot (model SNDR 39.0 dB, a graze at the 6 us turn) went to 2 tokens. A full falling table from -20, -100 and -200 mV runs tracked no better at slow_cold (2 tokens at the nominal f0/VC) and costs two more runs a corner. The rst level was also tried. On the 1.5 us rerun rst leaves y and u at -4.4 mV at release. Starting the model there, with the token delay refitted, left 2 tokens at one f0/VC point of the nine instead of four, but that point is the nominal one, and the level needs a measurement that the testbench does not make, so it is not in the model.
 
 Two smaller errors remain at slow_cold. The first two tokens after release leave the transistors' levels about 6 mV above the model's for the rest of the record, and the fitted token delay (4.09 ns) takes that offset in along with the true output delay. The transistors' output delay also grows from 3.3 ns at full-scale slope to 5.0 ns at the turns, where the model's is constant. The graze row gets worse. Its search now picks 0.991 of full scale, and the graze deck rerun there (typical) parts from the model by 4 tokens with the old fit and with the new one, against 2 tokens at 1.009 before. The model grazes at the 1.0 us peak, its last token 6.8 ns before the turn, and the transistors graze at the 2.0 us peak, 8.7 ns before it, so each run loses a level at a different peak.
 
