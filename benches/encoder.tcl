@@ -13,6 +13,7 @@ set stop [expr {$release + $record}]
 set tone_amplitude 0.2
 set tone_frequency 500e3
 set calibration_inputs {0.02 0.06 0.1 0.2 -0.2}
+set search_inputs {0.02 0.1 0.2}
 set calibration_release 0.2e-6
 set calibration_length 1.5e-6
 set calibration_stop [expr {$calibration_release + $calibration_length}]
@@ -114,13 +115,13 @@ proc block_deck {title header bench {parameters {}}} {
     return [join [list "* $title" ".include $header" ".include $netlist" $body] \n]
 }
 
-# dc calibration runs of the encoder at a set of codes
-proc write_calibration {prefix header codes supply} {
-    global calibration_inputs calibration_release calibration_stop max_step
-    set names {}
+# dc calibration runs of the encoder at a set of codes, returned as {input run} pairs
+proc write_calibration {prefix header codes supply inputs} {
+    global calibration_release calibration_stop max_step
+    set calibration {}
     set index 0
-    foreach v $calibration_inputs {
-        lappend names $prefix$index
+    foreach v $inputs {
+        lappend calibration [list $v $prefix$index]
         set before [expr {$calibration_release * 0.8}]
         write_file $prefix$index.sp [encoder_deck "encoder, dc input $v V" $header $codes $supply \
             [input_sources {} $v] $calibration_release [list \
@@ -134,18 +135,20 @@ proc write_calibration {prefix header codes supply} {
             "wrdata $prefix$index.txt v(inc) v(dec)"]]
         incr index
     }
-    return $names
+    return $calibration
+}
+proc run_names {calibration} {
+    return [lmap pair $calibration {lindex $pair 1}]
 }
 
-proc fit_runs {prefix vc supply {k3 0.0}} {
-    global calibration_inputs calibration_release calibration_stop
+proc fit_runs {calibration vc supply {k3 0.0}} {
+    global calibration_stop
     set runs {}
-    set index 0
-    foreach v $calibration_inputs {
-        log_value [log_text $prefix$index] cal_done
-        set tokens [measure::read_wrdata $prefix$index.txt [expr {$supply / 2.0}] $calibration_stop]
+    foreach pair $calibration {
+        lassign $pair v run
+        log_value [log_text $run] cal_done
+        set tokens [measure::read_wrdata $run.txt [expr {$supply / 2.0}] $calibration_stop]
         lappend runs [list $v [lmap token $tokens {lindex $token 0}]]
-        incr index
     }
     return [measure::fit_calibration $runs $vc $k3]
 }
@@ -194,11 +197,13 @@ proc simulate_or_stop {runs} {
 cd $folder
 
 # Trim search at this corner's process with 27 C and 1.2 V: the calibration at the nominal codes,
-# vcgen at every vctrim code, the lead at every rztrim code and the gmos bits.
+# vcgen at every vctrim code, the lead at every rztrim code and the gmos bits. The picks need only
+# f0/vc and the full-scale residual, so the search calibrates with rising inputs alone.
 set search_supply 1.2
 write_file search_header.spice [measure::search_header [read_file $header] 27 $search_supply]
 set search_header [file join $folder search_header.spice]
-set search_runs [write_calibration search_cal $search_header $nominal $search_supply]
+set search_calibration [write_calibration search_cal $search_header $nominal $search_supply $search_inputs]
+set search_runs [run_names $search_calibration]
 write_file vctrim.sp [block_deck "vcgen at every vctrim code" $search_header vctrim.spice]
 lappend search_runs vctrim
 foreach code {0 1 2 3} {
@@ -217,7 +222,7 @@ set leads [lmap code {0 1 2 3} {expr {[log_value [log_text lead_rz$code] lead_ns
 set gmos_log [log_text gmos]
 set offset [log_value $gmos_log offset_na]
 set bit_currents [lmap bit {0 1 2 3 4} {expr {[log_value $gmos_log with_bit${bit}_na] - $offset}}]
-set search_fit [fit_runs search_cal [lindex $vcs [dict get $nominal vctrim]] $search_supply]
+set search_fit [fit_runs $search_calibration [lindex $vcs [dict get $nominal vctrim]] $search_supply]
 set full_scale_residual [lindex [lindex [lsort -real -index 1 [dict get $search_fit residuals]] end] 2]
 set vctrim_pick [measure::pick_vctrim [dict get $search_fit f0_over_vc] [dict get $nominal vctrim] $vcs \
     $f0_over_vc_target]
@@ -273,10 +278,22 @@ if {$review} {
 set same_codes [expr {[dict get $codes vctrim] == [dict get $nominal vctrim]
     && [dict get $codes rztrim] == [dict get $nominal rztrim] && [dict get $codes gmos] == [dict get $nominal gmos]}]
 if {$env(SIGNOFF_TEMP) == 27 && $vdd == $search_supply && $same_codes} {
-    set calibration_prefix search_cal
+    set calibration {}
+    set extra {}
+    foreach v $calibration_inputs {
+        set index [lsearch -real $search_inputs $v]
+        if {$index >= 0} {
+            lappend calibration [lindex $search_calibration $index]
+        } else {
+            lappend extra $v
+        }
+    }
+    set extra_calibration [write_calibration cal $header $codes $vdd $extra]
+    lappend calibration {*}$extra_calibration
+    lappend runs {*}[run_names $extra_calibration]
 } else {
-    set calibration_prefix cal
-    lappend runs {*}[write_calibration cal $header $codes $vdd]
+    set calibration [write_calibration cal $header $codes $vdd $calibration_inputs]
+    lappend runs {*}[run_names $calibration]
 }
 
 # The main run goes on alone while the block runs, the fit, the model and the review cases are done,
@@ -285,7 +302,7 @@ set main_channel [start_runs main]
 simulate_or_stop $runs
 
 # block figures, the thresholds from the first calibration run before its release
-set threshold_log [log_text ${calibration_prefix}0]
+set threshold_log [log_text [lindex $calibration 0 1]]
 set vc [expr {([log_value $threshold_log th_p] - [log_value $threshold_log th_n]) / 2.0}]
 set vco [expr {([log_value $threshold_log tho_p] - [log_value $threshold_log tho_n]) / 2.0}]
 set gm_log [log_text gm]
@@ -297,7 +314,7 @@ set lead [expr {[log_value $lead_log lead_ns] * 1e-9}]
 set ctot [expr {[log_value $lead_log ctot_pf] * 1e-12}]
 
 # calibration from the dc token periods, with the transconductor's own cubic term divided out
-set fit [fit_runs $calibration_prefix $vc $vdd $k3]
+set fit [fit_runs $calibration $vc $vdd $k3]
 measure::print_calibration $fit
 
 # model on the same stimulus, noise off
@@ -309,10 +326,10 @@ set parameters [dict create \
 
 # The token delay, from the crossing to the inc or dec edge, comes from the full-scale calibration
 # run: the model replays that run with no output delay, and the early tokens give the difference.
-set index [lsearch -real $calibration_inputs $tone_amplitude]
+set full_scale_run [lindex [lsearch -inline -real -index 0 $calibration $tone_amplitude] 1]
 set replay [measure::run_model [dict replace $parameters tone {} dc $tone_amplitude \
     release $calibration_release stop $calibration_stop]]
-set measured [measure::read_wrdata $calibration_prefix$index.txt [expr {$vdd / 2.0}] $calibration_stop]
+set measured [measure::read_wrdata $full_scale_run.txt [expr {$vdd / 2.0}] $calibration_stop]
 dict set parameters token_delay [measure::fit_token_delay $measured $replay]
 measure::write_params $parameters model.params
 set model_tokens [measure::run_model $parameters]
