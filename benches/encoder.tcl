@@ -7,14 +7,24 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
-set release 0.5e-6
+# The operating point holds the loop in reset with every bias settled, so rst is released 50 ns
+# into each run, and the tones are placed by their phase at that instant (the full-scale tone at its
+# peak), as a release at 0.5 us with zero phase did before at 5% to 18% more run time.
+set release 0.05e-6
 set record 8e-6
 set stop [expr {$release + $record}]
 set tone_amplitude 0.2
 set tone_frequency 500e3
+
+# a tone given by its phase at the release, as the sources and the model take it, phase at t = 0
+proc tone_at_release {amplitude frequency phase} {
+    global release
+    return [list $amplitude $frequency [expr {$phase - 2.0 * acos(-1) * $frequency * $release}]]
+}
+set peak [expr {acos(0)}]
 set calibration_inputs {0.02 0.06 0.1 0.2 -0.2}
 set search_inputs {0.02 0.1 0.2}
-set calibration_release 0.2e-6
+set calibration_release 0.05e-6
 set calibration_length 1.5e-6
 set calibration_stop [expr {$calibration_release + $calibration_length}]
 
@@ -243,7 +253,7 @@ puts "trim_gmos = [dict get $codes gmos]"
 
 # The corner's own runs with the codes held. Where the corner is the search conditions and the
 # codes stayed nominal, the search's calibration runs are this corner's too.
-set tone [list $tone_amplitude $tone_frequency 0]
+set tone [tone_at_release $tone_amplitude $tone_frequency $peak]
 write_file main.sp [encoder_deck "encoder, full-scale tone" $header $codes $vdd \
     [input_sources [list $tone] 0] $release [list \
     "save v(inc) v(dec) i(vdd)" \
@@ -266,9 +276,9 @@ set runs [list gm comparator lead]
 # with a 2 mV input offset, and two tones in phase whose reversals fall inside the hysteresis bands.
 set review [expr {$env(SIGNOFF_CORNER) eq "typical"}]
 set review_length 2e-6
-set reset_release 0.6e-6
+set reset_release [expr {$release + 0.1e-6}]
 set reset_dc 0.002
-set two_tones {{0.1 500e3 0} {0.1055 1.5e6 0}}
+set two_tones [list [tone_at_release 0.1 500e3 $peak] [tone_at_release 0.1055 1.5e6 [expr {3 * $peak}]]]
 if {$review} {
     short_deck reset $header $codes $vdd [list $tone] $reset_dc $reset_release \
         [expr {$reset_release + $review_length}]
@@ -322,7 +332,7 @@ set delay_table [measure::delay_table $fit $lead]
 set parameters [dict create \
     f0 [expr {[dict get $fit f0_over_vc] * $vc}] vc $vc vco $vco hyst $hysteresis hyst_o $hysteresis \
     a0 $a0 k3 $k3 vos 0 rzc $lead delay $delay_table \
-    token_delay 0 tone [list [list $tone_amplitude $tone_frequency 0]] dc 0 release $release stop $stop]
+    token_delay 0 tone [list $tone] dc 0 release $release stop $stop]
 
 # The token delay, from the crossing to the inc or dec edge, comes from the full-scale calibration
 # run: the model replays that run with no output delay, and the early tokens give the difference.
@@ -382,7 +392,7 @@ if {$review} {
     foreach step $steps {
         set scale [expr {1.0 + 0.001 * $step}]
         set graze_parameters [dict replace $parameters \
-            tone [list [list [expr {$tone_amplitude * $scale}] $tone_frequency 0]] \
+            tone [list [tone_at_release [expr {$tone_amplitude * $scale}] $tone_frequency $peak]] \
             stop [expr {$release + $review_length}]]
         measure::run_model $graze_parameters summary
         if {[dict get $summary largest_u] > ([dict get $parameters vc] + [dict get $parameters vco]) / 2.0} {
