@@ -114,6 +114,40 @@ We tried these before settling, all in the comparator testbench at typical unles
 
 To reach 1.4 ns at slow_cold the 5T output needs a lower impedance, and its trip must then track p, because the gain left in front of the inverter is too small to hide the gap.
 
+**A fourth comparator, with the cross-coupled hysteresis stage, met the offset row but not the 1.2 ns delay aim.** The earlier cells lost their time on high-impedance nodes driven by about 10 uA, and their hysteresis did not follow the corners. The second cell steered a fixed current into the preamp loads (5.6 mV in all at typical), which moves the rising trip by half that width and so costs ten times as much delay at a tenth of the slope, and the third cell's copy device gave only 0.43 mV at fast_hot. The new cell keeps the differential-difference pairs at 20 um2 a device, now 40u/0.5u in four fingers, under the wide cascodes with rppd loads (gain about 3). Behind them sits a differential pair whose loads are diode-connected PMOS with cross-coupled PMOS of half their size beside them, so the stage adds gain without latching. A current read-out (two PMOS copies and an NMOS mirror) turns it into a rail-to-rail node, and one inverter drives the toggle. Hysteresis comes from one more cross device, 1/16 of the diode, that is switched in beside the b-side cross device once out is high. It moves only the release point, and it scales with the stage's own currents. The cell has 28 instances against 40 in the second cell and 22 in the third.
+
+The figures below are from the schematic in the comparator testbench (bias cell, vcgen, toggle load), with the offset sigma over 30 samples from `signoff sim ... comparator --corner <corner>`, and from the loop testbench.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| delay_ns | 1.32 | 1.66 | 1.13 |
+| delay_slow_ns | 1.30 | 2.40 | 0.78 |
+| hysteresis_mv (full width) | 1.64 | 2.44 | 1.66 |
+| nominal offset (mV) | -1.88 | -1.32 | -2.63 |
+| offset sigma, 30 samples (mV) | 3.27 | 3.95 | 3.40 |
+| supply_ua | 95.8 | 73.9 | 143.2 |
+| loop delay_ns | 0.44 | 0.69 | 0.33 |
+
+At the overflow thresholds (tho_p and tho_n, in a copy of the comparator testbench) the nominal offset is -1.96 mV at typical against -1.88 mV on th_p and th_n, so the overflow comparators share the main ones' systematic error. The input capacitance on inp is 73 fF against 80 fF for the third cell's 20u/1u pairs and 40 fF for the second cell (ac run at 10 MHz on the comparator testbench at typical), with the same 20 um2 of gate on inp as the third cell. Each integrator output sees two inp and two inn pins, so Ctot rises as it did with the third cell, and C and Rz need the same retune before the encoder testbench is run with this cell.
+
+Where the typical delay goes: the preamp outputs cross 0.64 ns after the input, the hysteresis stage's outputs 0.84 ns, the read-out node reaches half supply at 1.15 ns, and the inverter adds the rest. At slow_cold the full-scale delay misses 1.2 ns by 0.47 ns, and at a tenth of the slope the read-out node acts as a linear node, so the delay grows by 0.73 ns against the 0.6 ns allowed. The hysteresis is 0.8 to 1.2 mV a side and within 0.8 mV of itself over the corners, against 0.43 to 2.10 mV in all for the third cell. A larger hysteresis device would not slow the rising edge, but was not tried.
+
+We tried these first, all in the comparator testbench at typical unless noted:
+
+| Variant | Result |
+|---|---|
+| cross to diode ratio 1.1, PMOS loads 2u/0.5u | 3.8 ns, because the stage integrates the preamp's current on about 40 fF before it flips |
+| ratio 1.29 in both halves, small loads | hysteresis 1.5 mV, 1.77 ns and 3.16 ns at a tenth of the slope, the trip being a fold of the latch |
+| ratio 1.57 in both halves | hysteresis 8.6 mV |
+| ratio 1 on the rising side and 1.3 to 1.4 on the falling side | release-only hysteresis, but a systematic offset of -4.1 to -9.4 mV, because the weakly conducting cross device on the far side steals current from the diode the trip depends on |
+| pairs loaded by the diode and cross devices directly, no rppd preamp | 1.63 to 2.05 ns |
+| read-out into a rising node and two inverters | 1.40 ns against 1.37 ns with one inverter and the same read-out |
+| hysteresis switch driven from the read-out node instead of a copy of out | offset -5.7 mV and hysteresis 0.48 mV at fast_hot |
+| preamp loads of 20 um | 0.16 ns faster, offset sigma 4.16 mV |
+| PMOS loads at l = 0.2 um in place of 0.13 um | 1.54 ns against 1.32 ns |
+
+A larger mirror and stage pair behind the 20 um loads took the sigma only from 4.35 to 4.16 mV, while the longer loads brought it to 3.26 mV, so the preamp gain is what holds every later stage's share down. Not fixed: delay_ns at typical and slow_cold and delay_slow_ns at slow_cold. A faster cell needs fewer nodes between the preamp and out, or more current than the 100 uA row leaves.
+
 ## Model and measurement
 
 **Icarus rejected release, before and after as variable names**, which are SystemVerilog keywords. Fix: release_time, earlier and later.
