@@ -88,22 +88,22 @@ XMR4 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * integrating capacitors with Rz to vss
 * Rz is placed below C, so the trim switches work near 0 V with full gate drive.
-* The comparators, the loads and the CMFB sense put about 0.34 pF straight on each output. C is
-* 0.6 pF, so Ctot is about 0.94 pF and f0/VC sits near 2.5e8 /Vs at vctrim code 3 (lead deck and
+* The comparators, the loads and the CMFB sense put about 0.46 pF straight on each output. C is
+* 0.48 pF, so Ctot is about 0.94 pF and f0/VC sits near 2.5e8 /Vs at vctrim code 3 (lead deck and
 * dc calibration). The lead that the comparators see is Rz C^2/Ctot, set near the loop delay at
-* full-scale slope. An on switch leaves about 30 Ohm across its segment. From the rppd sheet
-* resistance, Rz is about 4.6, 5.2, 5.8 and 6.4 kOhm for codes 0 to 3; the calibration measures
-* what the loop really sees.
-XCP outp tp cap_cmim w=19.95u l=19.95u $ 0.6 pF
-XRP0 tp ap vss rppd w=2u l=34.7u b=0 m=1 $ base, 4.55 kOhm
-XRP1 ap bp vss rppd w=2u l=4.6u b=0 m=1 $ 630 Ohm segment, step 600 Ohm
-XRP2 bp vss vss rppd w=2u l=9.2u b=0 m=1 $ 1.23 kOhm segment, step 1.2 kOhm
-XMP1 ap rz0b bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 600 Ohm step
-XMP2 bp rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the 1.2 kOhm step
-XCN outn tn cap_cmim w=19.95u l=19.95u $ 0.6 pF
-XRN0 tn an vss rppd w=2u l=34.7u b=0 m=1 $ matches XRP0
-XRN1 an bn vss rppd w=2u l=4.6u b=0 m=1 $ matches XRP1
-XRN2 bn vss vss rppd w=2u l=9.2u b=0 m=1 $ matches XRP2
+* full-scale slope, and each rztrim step moves it by about 0.23 ns. An on switch leaves about
+* 30 Ohm across its segment. From the rppd sheet resistance, Rz is about 4.6, 5.6, 6.5 and 7.5 kOhm
+* for codes 0 to 3; the calibration measures what the loop really sees.
+XCP outp tp cap_cmim w=17.8u l=17.8u $ 0.48 pF
+XRP0 tp ap vss rppd w=2u l=35.3u b=0 m=1 $ base, 4.63 kOhm
+XRP1 ap bp vss rppd w=2u l=7.25u b=0 m=1 $ 950 Ohm segment, one step
+XRP2 bp vss vss rppd w=2u l=14.5u b=0 m=1 $ 1.9 kOhm segment, two steps
+XMP1 ap rz0b bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the one-step segment
+XMP2 bp rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the two-step segment
+XCN outn tn cap_cmim w=17.8u l=17.8u $ 0.48 pF
+XRN0 tn an vss rppd w=2u l=35.3u b=0 m=1 $ matches XRP0
+XRN1 an bn vss rppd w=2u l=7.25u b=0 m=1 $ matches XRP1
+XRN2 bn vss vss rppd w=2u l=14.5u b=0 m=1 $ matches XRP2
 XMN1 an rz0b bn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP1
 XMN2 bn rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP2
 
