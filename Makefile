@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/encoder.toml
 MODEL   := build/model/encoder_model.vvp
-DRAWN   := chopper router toggle
+DRAWN   := chopper router toggle comparator
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PARAMS  ?= tests/cases/typical.params
 
@@ -31,15 +31,17 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/chopper.gds build/layout/router.gds: layout/row_cell.tcl
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) $< > build/layout_$*.log 2>&1
 	@if grep -q "^Error" build/layout_$*.log || test ! -s $@; then cat build/layout_$*.log; exit 1; fi
+	$(PYTHON_EXE) layout/extblock.py $@
 
-# pictures of the drawn cells for the documents
+# pictures of the drawn cells for the documents, cut to a palette to stay small
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py $(DRAWN)
+	for cell in $(DRAWN); do convert doc/layout_$$cell.png -strip -colors 32 -define png:compression-level=9 PNG8:doc/layout_$$cell.png; done
 
 # the main job: the transistor encoder at typical, with its tokens and SNDR
 encoder: model

@@ -58,14 +58,4 @@ XMNO o n vss vss sg13_lv_nmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMOP out o vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMON out o vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads, estimates until the layout is extracted
-CWKX kx vss 3f
-CWKY ky vss 3f
-CWX x vss 3f
-CWY y vss 3f
-CWA a vss 2f
-CWB b vss 2f
-CWN n vss 1f
-CWO o vss 1f
-CWOUT out vss 2f
 .ends comparator
