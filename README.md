@@ -75,12 +75,30 @@ signoff/pending.
 | chopper | 224 um2 | 70 fF | on-resistance, at most 1000 Ohm | 306 Ohm | 393 Ohm | 222 Ohm |
 | router | 402 um2 | 79 fF | steering errors, 0 | 0 | 0 | 0 |
 | toggle | 2,394 um2 | 231 fF | comparator edge to s flip, at most 0.6 ns | 0.37 ns | 0.58 ns | 0.27 ns |
+| comparator | 1,614 um2 | 133 fF | delay at 25 mV/ns into the toggle, at most 2.0 ns | 1.57 ns | 1.94 ns | 1.37 ns |
 
 The drawn cells are DRC clean in the kit's KLayout deck and LVS matched, by `signoff run` on their
-own configurations; their pictures are doc/layout_chopper.png, doc/layout_router.png and
-doc/layout_toggle.png. The toggle's testbench loads it with the drawn chopper and router, as
+own configurations; their pictures are doc/layout_chopper.png, doc/layout_router.png,
+doc/layout_toggle.png and doc/layout_comparator.png. The toggle's testbench loads it with the drawn chopper and router, as
 the encoder does, so its configuration extracts all three (signoff run, same figures). In the CI run the main runs took 1,203, 1,098 and 1,278 s of analysis at
 typical, slow_cold and fast_hot.
+
+The comparator's own testbench drives it from an ideal bias current equal to the bias cell's at the
+corner (6.7, 10 and 15.6 uA) and loads it with the drawn toggle. In the comparator testbench
+(bias cell, vcgen, toggle, no mismatch) the extracted comparator keeps the schematic's offset and
+hysteresis, and is 0.25 to 0.6 ns slower:
+
+| Comparator testbench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| delay_ns, schematic / extracted | 1.22 / 1.54 | 1.54 / 1.96 | 1.05 / 1.30 |
+| delay_slow_ns, schematic / extracted | 1.17 / 1.58 | 2.21 / 2.81 | 0.69 / 0.99 |
+| offset_mv, schematic / extracted | -1.88 / -1.89 | -1.31 / -1.32 | -2.63 / -2.64 |
+| hysteresis_mv, schematic / extracted | 1.60 / 1.63 | 2.34 / 2.59 | 1.64 / 1.60 |
+| glitches, schematic / extracted | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The offset sigma of the extracted comparator is 2.81 mV over the row's 30 samples at typical,
+against 3.27 mV on the schematic. The extracted strip has sixteen finger instances, each with its
+own mismatch draw, so its samples are not those of the schematic's four devices.
 
 ## Trims and calibration
 
@@ -112,7 +130,7 @@ signoff/pending.
 | `make encoder` | runs the transistor encoder at typical on the full-scale 500 kHz tone, with its trim search, in-place calibration, review cases and the model beside it, and prints the token counts, the first tokens and the SNDR (about 30 minutes) |
 | `make test` | builds the model and the drawn cells, runs the tcltest suite, and runs `signoff run` on signoff/encoder.toml and on each drawn cell's configuration |
 | `make plateau`, `make graze`, `make two-tone` | model sweeps whose results are kept in doc/sweeps.md |
-| `make layout` | draws the chopper, router and toggle into build/layout/ (a few seconds) |
+| `make layout` | draws the chopper, router, toggle and comparator into build/layout/ (a few seconds) |
 | `make layout-png` | writes the pictures of the drawn cells in doc/ |
 | `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 

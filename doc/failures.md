@@ -312,3 +312,18 @@ The saved states before each stop show the same pattern. The step had grown to 0
 **Finger widths were cut by integer division.** Tcl divides two integers as integers, so a 3 um device drawn as two fingers came out as two 1 um fingers, which LVS reported as W = 2 against 3. Fix: the finger width is computed in floating point.
 
 **The router's planted fault stopped being caught once the router was drawn.** The fault swapped sd and sdb on the inc gate in the schematic, but the encoder testbenches now simulate the extracted router, so the token_logic row passed with it (CI run of this tree). Fix: the schematic slip moved to the router's own configuration, where LVS against the layout catches it, and a layout slip (the same four gate contacts on the wrong select track, tests/faults/router_layout_swapped_sd.patch, rebuilt with `make -B layout`) now guards token_logic, which gives 6 sign errors at every corner with it.
+
+**A 0.15 um finger broke M1.b against its own gate contact.** The widened contact pads of the hysteresis device XMHS (0.15u/0.26u) reached past the gate edge, 0.11 um from our gate bar and then 0.145 um from the generator's gate contact metal. Fix: below 0.21 um of finger width the pads and their via1 sit 0.04 um further from the gate, and the gate bar steps back to 0.21 um from the diffusion. The pads still enclose the contacts.
+
+**The drawn comparator is 0.25 to 0.6 ns slower than its schematic.** The comparator testbench (bias cell, vcgen, toggle load) gives these figures on the schematic, which no longer carries wire estimates, and on the extracted cell:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| delay_ns, schematic / extracted | 1.22 / 1.54 | 1.54 / 1.96 | 1.05 / 1.30 |
+| delay_slow_ns, schematic / extracted | 1.17 / 1.58 | 2.21 / 2.81 | 0.69 / 0.99 |
+| hysteresis_mv, schematic / extracted | 1.60 / 1.63 | 2.34 / 2.59 | 1.64 / 1.60 |
+| nominal offset (mV), schematic / extracted | -1.88 / -1.89 | -1.31 / -1.32 | -2.63 / -2.64 |
+
+The hysteresis holds at every corner and no corner glitches, so the chatter of the third cell at fast_hot does not come back. The stage's two halves are mirror images, and the extracted a and b carry 7.3 and 7.9 fF of wire, of which 0.5 fF is the b side's coupling to hs. The first cut had 5.8 fF between x and y, where the two tracks ran side by side to the loads, and 6.9 fF between x and kx from the cascode's long source and drain straps. Fix: the cascodes, the loads and the stage pair are stacked at the left end, the cascodes hang from the top of the input row, and the o and out tracks keep an empty row between them. x-y is now 0.8 fF and x-kx 3.6 fF. In hand runs of the comparator_delay testbench at typical (extracted, 1.57 ns) with the wiring capacitors of some nets taken out, the read-out node o costs 0.19 ns for its 6.9 fF, a and b 0.14 ns, the preamp nodes 0.10 ns, out and outb 0.09 ns and n 0.06 ns. Without any wiring the cell takes 1.12 ns, faster than the schematic's 1.26 ns, because the strip's shared diffusions give the input devices smaller drains than the schematic's ad and as. Not fixed: the read-out node o is the place to gain, with its devices closer together.
+
+**Split fingers moved the hysteresis stage's current at slow_cold.** With XMHA and XMHB drawn as two 3 um fingers each, the N row was 3 um lower and o and a shorter, and the cell was 30 to 60 ps faster (comparator_delay testbench, extracted). But the supply current at slow_cold fell from 73.9 to 70.3 uA and the nominal offset moved from -1.32 to -1.16 mV (comparator testbench, extracted), while typical and fast_hot kept the schematic's current. Fix: the pair keeps its single 6 um fingers, and the extracted cell now draws exactly the schematic's current at every corner.
