@@ -91,19 +91,21 @@ XMR4 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * The comparators, the loads and the CMFB sense put about 0.46 pF straight on each output. C is
 * 0.48 pF, so Ctot is about 0.94 pF and f0/VC sits near 2.5e8 /Vs at vctrim code 3 (lead deck and
 * dc calibration). The lead that the comparators see is Rz C^2/Ctot, set near the loop delay at
-* full-scale slope, and each rztrim step moves it by about 0.23 ns. An on switch leaves about
-* 30 Ohm across its segment. From the rppd sheet resistance, Rz is about 4.6, 5.6, 6.5 and 7.5 kOhm
-* for codes 0 to 3; the calibration measures what the loop really sees.
+* full-scale slope. The codes must span the loops of the three corners at the search conditions,
+* from the slow process's, whose resistors are the highest, to the fast one's, whose resistors are
+* the lowest against a loop only a little shorter. An on switch leaves about 30 Ohm across its
+* segment. From the rppd sheet resistance, Rz is about 5.8, 6.65, 7.5 and 8.35 kOhm for codes 0 to
+* 3; the calibration measures what the loop really sees.
 XCP outp tp cap_cmim w=17.8u l=17.8u $ 0.48 pF
-XRP0 tp ap vss rppd w=2u l=35.3u b=0 m=1 $ base, 4.63 kOhm
-XRP1 ap bp vss rppd w=2u l=7.25u b=0 m=1 $ 950 Ohm segment, one step
-XRP2 bp vss vss rppd w=2u l=14.5u b=0 m=1 $ 1.9 kOhm segment, two steps
+XRP0 tp ap vss rppd w=2u l=44.2u b=0 m=1 $ base, 5.8 kOhm
+XRP1 ap bp vss rppd w=2u l=6.5u b=0 m=1 $ 850 Ohm segment, one step
+XRP2 bp vss vss rppd w=2u l=13u b=0 m=1 $ 1.7 kOhm segment, two steps
 XMP1 ap rz0b bp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the one-step segment
 XMP2 bp rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ shorts the two-step segment
 XCN outn tn cap_cmim w=17.8u l=17.8u $ 0.48 pF
-XRN0 tn an vss rppd w=2u l=35.3u b=0 m=1 $ matches XRP0
-XRN1 an bn vss rppd w=2u l=7.25u b=0 m=1 $ matches XRP1
-XRN2 bn vss vss rppd w=2u l=14.5u b=0 m=1 $ matches XRP2
+XRN0 tn an vss rppd w=2u l=44.2u b=0 m=1 $ matches XRP0
+XRN1 an bn vss rppd w=2u l=6.5u b=0 m=1 $ matches XRP1
+XRN2 bn vss vss rppd w=2u l=13u b=0 m=1 $ matches XRP2
 XMN1 an rz0b bn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP1
 XMN2 bn rz1b vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XMP2
 
