@@ -6,6 +6,7 @@ MODEL   := build/model/encoder_model.vvp
 DRAWN   := chopper router toggle comparator
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PARAMS  ?= tests/cases/typical.params
+PYTHON_EXE ?= python3
 
 .PHONY: all model test tcltest signoff layout layout-png encoder plateau graze two-tone stop-cut clean
 
