@@ -190,6 +190,20 @@ We tried these first, all in the comparator testbench at typical unless noted:
 
 A larger mirror and stage pair behind the 20 um loads took the sigma only from 4.35 to 4.16 mV, while the longer loads brought it to 3.26 mV, so the preamp gain is what holds every later stage's share down. Not fixed: delay_ns at typical and slow_cold and delay_slow_ns at slow_cold. A faster cell needs fewer nodes between the preamp and out, or more current than the 100 uA row leaves.
 
+**With the fourth comparator drawn, the whole encoder tracks at every corner, but the loop is still over TGRAN/4 and the model parts from the transistors by 3.7 dB at typical.** The new cell's 20 um2 input devices raised Ctot from 0.936 to 1.060 pF on the schematic (lead deck, typical), so C went to 0.48 pF. The drawn cell then added 40 fF of wiring on the inputs (Ctot 0.977 pF, f0/VC 2.52e8 /Vs at vctrim 3), and its loop is 0.2 to 0.3 ns longer than the schematic's. Rz was set from the trim search's own figures. At 27 C and 1.2 V the loops of the three processes need Rz of about 5.9, 7.0 and 8.3 kOhm (ss, tt, ff), because the ff resistors and capacitors are the lowest while the loop is only a little shorter there, so rztrim now spans 5.8 to 8.35 kOhm in 850 Ohm steps.
+
+| Encoder testbench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| trims (vctrim, rztrim, gmos) | 3, 2, 0 | 1, 1, 0 | 6, 3, 0 |
+| loop less lead at 20, 60, 100, 200, -200 mV (ps) | 64, 60, 6, 104, 103 | 438, 506, 404, 445, 433 | -265, -248, -296, -248, -251 |
+| tracking, count error | 1 | 1 | 1 |
+| token total, transistors and model | 791, 784 | 733, 727 | 832, 832 |
+| SNDR, transistors and model (dB) | 38.1, 41.9 | 31.9, 32.1 | 40.7, 39.2 |
+| model SNDR across f0/VC -0.4% to +0.4% (dB) | 38.6 to 41.9 | 31.8 to 32.1 | 37.8 to 39.2 |
+| power (uW) | 827 | 530 | 1316 |
+
+All figures are from one encoder testbench run a corner on this tree (chopper, router, toggle and comparator extracted). The same tree with the comparator's schematic gave tracking of 1, 1 and 2 tokens, and at typical 48.3 dB on transistors against 50.2 dB in the model, with the loop 0.3 ns shorter there. The trims hold only what the search sees at 27 C and 1.2 V. Between the search and the corner the drawn cell's loop grows by about 0.5 ns at slow_cold and shrinks by about 0.37 ns at fast_hot (the second cell's grew by a similar amount at slow_cold but moved by only 0.05 ns at fast_hot). The likely cause is that the new cell's nodes are charged by currents that follow the bias cell, which scales them by 0.66 to 1.56 over the corners; this was not isolated by a run. The calibration in place measures what is left, so tracking holds, but the SNDR at slow_cold falls to 32 dB and the loop is 1.88, 2.44 and 1.22 ns against TGRAN/4. At typical the main record comes within 0.1 mV of the overflow level, and the model's SNDR moves by 3.3 dB across +-0.4% of f0/VC, so the 3.7 dB gap to the transistors is one graze apart. Not fixed: a comparator whose delay does not follow the bias current over temperature and supply, or a lead that follows the loop, is needed before the loop can meet TGRAN/4 at every corner.
+
 ## Model and measurement
 
 **Icarus rejected release, before and after as variable names**, which are SystemVerilog keywords. Fix: release_time, earlier and later.
