@@ -112,14 +112,16 @@ now. Where the run is not built yet, the row says so and the item stands in sign
        point gave 28 to 31 dB.
      - serious
      - The lead comes from an ac run of the loaded output (benches/lead.spice) and is set near the
-       loop delay (C 0.6 pF, lead 2.02 ns); the model takes the measured lead and a token delay
-       fitted from the full-scale calibration run. The comparator that the specification names, at
-       TGRAN/4 for the whole loop, is still open: two redesigns missed the offset row, and a third
-       met it at every corner but missed model_agreement and chattered extracted at fast_hot.
-     - Encoder testbench at typical: fitted residual -40, 28 and -87 ps at 20, 100 and 200 mV,
-       sndr_typical 40.5 dB, model 41.6 to 42.5 dB across f0/VC +-0.4% (printed by the testbench),
-       largest u 40.0 mV against 99.7 mV. Comparator delay at both slopes and three corners
-       (comparator testbench). The loop at TGRAN/4 is open (``loop_speed``).
+       loop delay (C 0.48 pF, Rz 5.8 to 8.35 kOhm); the model takes the measured lead, the loop
+       delay against slope and direction from the calibration, and a token delay fitted from the
+       full-scale calibration run. The comparator is the one the specification names (preamp,
+       cross-coupled hysteresis stage, read-out, inverter), drawn and extracted. Its loop is flat
+       against slope, but 1.88 and 2.44 ns at typical and slow_cold against TGRAN/4.
+     - Encoder testbench at every corner with the drawn comparator: loop less lead within 0.1 ns
+       between 20 and 200 mV at each corner, tracking 1 token at every corner, sndr_typical
+       38.1 dB, model 38.6 to 41.9 dB across f0/VC +-0.4%. The loop at TGRAN/4 is open
+       (``loop_speed``), and the model agreement at typical misses by 0.7 dB
+       (``encoder:spec:model_agreement``).
    * - 15
      - The whole-circuit transient stops on "timestep too small" under every setting.
      - serious
@@ -128,20 +130,21 @@ now. Where the run is not built yet, the row says so and the item stands in sign
        latch pair with no contending node, and every encoder run caps the step at 100 ps, one
        setting with no retry.
      - The encoder testbench runs through at every corner (doc/failures.md gives the isolation
-       table). The main run, 1,095 to 1,279 s of analysis on a loaded machine, is over the 12
-       minute aim (``ci_time``).
+       table). rst is released 50 ns into each run, which saves 5% of a main run and up to 18% of the
+       shorter runs. The main run is over the 12 minute aim (``ci_time``).
    * - 16
      - Block benches biased their blocks with an ideal 10 uA and outputs at 0.80 V, which hid an A0
        of 13 and an HD3 1.9 dB from its row at slow_cold.
      - serious
      - The gm, cmfb, comparator and loop benches take their bias from the bias cell, vcm and the
        thresholds from vcgen, and the real neighbours as loads; vcm and the thresholds centred near
-       0.80 V at every corner; A0 of 338, 142 and 133.
-     - gm (a0, hd3_dbc, idd_ua, vcm_v printed at each corner), cmfb, comparator (offset sigma
-       3.20 mV at typical in the CI run, 5.65 mV at slow_cold, open as ``comparator_slow_cold``), loop.
+       0.80 V at every corner; A0 of 372, 155 and 135. The block runs beside the encoder take the
+       corner's chosen vctrim code.
+     - gm (a0, hd3_dbc, idd_ua, vcm_v printed at each corner), cmfb, comparator (offset sigma of the
+       drawn cell 2.81, 3.62 and 2.96 mV at typical, slow_cold and fast_hot over 30 samples), loop.
    * - 17
      - f0 sat 20% above the plan because the outputs held 0.81 pF, not 1 pF.
      - minor
-     - C sized from the measured Ctot: 0.6 pF, Ctot 0.936 pF.
-     - Encoder testbench at typical: f0/VC 2.51e8 /Vs at vctrim 3, 815 tokens on the full-scale
+     - C sized from the measured Ctot: 0.48 pF, Ctot 0.977 pF with the drawn comparator.
+     - Encoder testbench at typical: f0/VC 2.52e8 /Vs at vctrim 3, 791 tokens on the full-scale
        tone.

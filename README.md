@@ -23,52 +23,54 @@ Continuous Time", PhD thesis, Columbia University, 2017, section 3.3.
 ## Results
 
 The figures come from ngspice 45 with the kit's models, through `signoff sim signoff/encoder.toml
-BENCH --corner C` (and `signoff run` for the drawn cells) on this tree. The chopper, router and toggle
-are simulated from their extracted layout, every other block from its schematic. The encoder figures
-come from the encoder testbench at each corner: the trim search, the 8.5 us transistor run on the
-full-scale 500 kHz tone, its dc calibration runs and the model beside it, all at the 100 ps step cap.
+BENCH --corner C` (and `signoff run` for the drawn cells) on this tree. The core (chopper, router,
+toggle and comparator) is simulated from its extracted layout, every other block from its schematic.
+The encoder figures come from the encoder testbench at each corner: the trim search, the 8.05 us
+transistor run on the full-scale 500 kHz tone, its dc calibration runs and the model beside it, all
+at the 100 ps step cap. rst is released 50 ns into each run, with the tone at its positive peak there.
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| tracking: count error | at most 1 token | 1 token | 2 tokens (missed) | 1 token | encoder |
-| token total error | at most 2% | 0.12% (815 and 816) | 0.43% (707 and 704) | 0.63% (805 and 800) | encoder |
-| SNDR over 2 MHz | at least 36 dB at typical | 40.5 dB | 37.8 dB | 43.5 dB | encoder |
-| power, full-scale input | at most 1000 uW at typical | 760 uW | 463 uW | 1240 uW | encoder |
-| model against transistors | at most 3 dB at typical | 2.0 dB (model 42.5 dB) | 3.6 dB | 0.4 dB | encoder |
-| loop delay, comparator edge to chopper flip | at most 3 ns | 0.42 ns | 0.65 ns | 0.31 ns | loop |
-| transconductor HD3 | at most -46 dBc | -61.6 dBc | -52.2 dBc | -67.6 dBc | gm |
-| comparator offset sigma, 30 samples | at most 4 mV | 3.20 mV | 5.65 mV | 3.78 mV | comparator |
-| CMFB phase margin | at least 55 deg | 79.9 deg | 83.0 deg | 77.6 deg | cmfb |
+| tracking: count error | at most 1 token | 1 token | 1 token | 1 token | encoder |
+| token total error | at most 2% | 0.89% (791 and 784) | 0.83% (733 and 727) | 0% (832 and 832) | encoder |
+| SNDR over 2 MHz | at least 36 dB at typical | 38.1 dB | 31.9 dB | 40.7 dB | encoder |
+| power, full-scale input | at most 1000 uW at typical | 827 uW | 530 uW | 1316 uW | encoder |
+| model against transistors | at most 3 dB at typical | 3.7 dB (model 41.9 dB, missed) | 0.2 dB | 1.6 dB | encoder |
+| loop delay, comparator edge to chopper flip | at most 3 ns | 0.45 ns | 0.69 ns | 0.33 ns | loop |
+| transconductor HD3 | at most -46 dBc | -62.2 dBc | -52.6 dBc | -61.7 dBc | gm |
+| comparator offset sigma, 30 samples | at most 4 mV | 2.81 mV | 3.62 mV | 2.96 mV | comparator |
+| CMFB phase margin | at least 55 deg | 78.4 deg | 81.5 deg | 76.6 deg | cmfb |
 | bias start-up ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | bias |
 | token logic errors (own row) | 0 | 0 | 0 | 0 | logic |
 | rst with a 2 mV offset: sign errors, count error (own rows) | 0, at most 1 token | 0, 1 token | | | encoder |
 | two tones: count error (own row) | at most 1 token | 1 token | | | encoder |
 | graze point: count error (own row) | at most 1 token | 2 tokens (missed) | | | encoder |
-| gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 2.45 VC (missed) | 5.83 VC (missed) | 4.20 VC (missed) | gm_offset |
+| gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 14.8 VC (missed) | 8.27 VC (missed) | 4.75 VC (missed) | gm_offset |
 | model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
 
-The comparator offset at typical is the locked row's 30 samples in the CI run, with the extracted
-toggle as load; the figures at slow_cold and fast_hot come from earlier 30-sample runs of the same
-testbench with the toggle's schematic, and slow_cold misses 4 mV there. The model's
-SNDR across f0/VC -0.4% to +0.4% is 41.6 to 42.5 dB at typical. Everything open is listed in
-signoff/pending.
+The comparator offset is the locked row's 30 samples with the extracted comparator (typical in the
+locked row, slow_cold and fast_hot from the same testbench with `--corner`). The gm offset figures
+come from the gm_offset testbench on the integrator's schematic before the comparator was drawn;
+the comparator does not enter that held-output testbench except as a load. The model's SNDR across
+f0/VC -0.4% to +0.4% is 38.6 to 41.9 dB at typical. Everything open is listed in signoff/pending.
 
 | Trim search result | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| vctrim, rztrim, gmos | 3, 1, 0 | 1, 0, 0 | 6, 2, 0 |
-| f0/VC from the calibration at the corner | 2.51e8 /Vs | 2.48e8 /Vs | 2.49e8 /Vs |
-| loop less lead at 20, 100, 200 mV dc | -40, 28, -87 ps | 527, 626, 458 ps | -35, -5, -55 ps |
+| vctrim, rztrim, gmos | 3, 2, 0 | 1, 1, 0 | 6, 3, 0 |
+| f0/VC from the calibration at the corner | 2.52e8 /Vs | 2.53e8 /Vs | 2.43e8 /Vs |
+| loop less lead at 20, 60, 100, 200, -200 mV dc | 64, 60, 6, 104, 103 ps | 438, 506, 404, 445, 433 ps | -265, -248, -296, -248, -251 ps |
+| loop at full-scale slope (lead plus residual) | 1.88 ns | 2.44 ns | 1.22 ns |
 
 | Block figure | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|
-| Gm | 62.0 uS | 56.0 uS | 72.9 uS | gm |
-| integrator A0 | 338 | 142 | 133 | gm |
-| integrator supply, with its ib | 108.9 uA | 71.6 uA | 166.4 uA | gm |
-| vcm, output common mode | 0.805, 0.805 V | 0.800, 0.800 V | 0.805, 0.805 V | gm |
-| Ctot and lead of the loaded output, at the chosen rztrim | 0.936 pF, 2.02 ns | 0.995 pF, 2.20 ns | 0.914 pF, 1.71 ns | lead, in the encoder testbench |
-| comparator delay at full-scale slope, at a tenth | 1.85, 3.44 ns | 2.43, 4.55 ns | 1.60, 3.18 ns | comparator |
-| comparator hysteresis, full width | 5.6 mV | 6.0 mV | 6.6 mV | comparator |
-| th_p - th_n at vctrim 3 | 79.6 mV | 79.4 mV | 77.1 mV | comparator |
+| Gm | 61.8 uS | 55.9 uS | 72.9 uS | gm |
+| integrator A0 | 372 | 155 | 135 | gm |
+| integrator supply, with its ib | 109.7 uA | 72.4 uA | 167.3 uA | gm |
+| vcm, output common mode | 0.801, 0.801 V | 0.797, 0.797 V | 0.801, 0.801 V | gm |
+| Ctot and lead of the loaded output, at the chosen rztrim | 0.977 pF, 1.78 ns | 1.015 pF, 1.99 ns | 0.984 pF, 1.47 ns | lead, in the encoder testbench |
+| comparator delay at full-scale slope, at a tenth | 1.54, 1.58 ns | 1.95, 2.78 ns | 1.33, 1.13 ns | comparator |
+| comparator hysteresis, full width | 1.63 mV | 2.58 mV | 1.65 mV | comparator |
+| th_p - th_n at the chosen vctrim | 79.6 mV | 66.6 mV | 96.6 mV | encoder |
 
 | Drawn cell | Area | Wiring | Own row | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -108,13 +110,15 @@ part would be trimmed once at test.
 
 | Trim | Pins | Nominal | What it sets | How the search picks it |
 |---|---|---|---|---|
-| vctrim | vctrim2 to vctrim0 | 3 | 2VC from 0.75 to 1.33 times 80 mV | three dc calibration runs of the encoder give f0/VC at code 3, vcgen gives VC at every code, and the code nearest 2.5e8 /Vs wins |
-| rztrim | rztrim1, rztrim0 | 1 | the lead Rz C^2/Ctot, about 0.2 ns a step | the calibration's residual (loop delay less lead) at full-scale slope and the lead testbench at every code give each code's residual, and the one nearest zero wins |
+| vctrim | vctrim2 to vctrim0 | 3 | 2VC from 0.75 to 1.33 times 80 mV | dc calibration runs of the encoder at 20, 100 and 200 mV give f0/VC at code 3, vcgen gives VC at every code, and the code nearest 2.5e8 /Vs wins |
+| rztrim | rztrim1, rztrim0 | 1 | the lead Rz C^2/Ctot, 0.17 to 0.3 ns a step over the processes | the calibration's residual (loop delay less lead) at full-scale slope and the lead testbench at every code give each code's residual, and the one nearest zero wins |
 | gmos | gmos5 (sign), gmos4 to gmos0 | 0 | a current into one output against the Gm offset | the offset current and each bit's current with the outputs held, and the code with the smallest residual current wins |
 
-After the search the testbench calibrates again in place at the corner (unless the corner is the
-search condition and the codes stayed nominal, as at typical), and the model takes f0/VC, the
-input offset and the loop delay against slope from that calibration. The gm_offset testbench runs
+After the search the testbench calibrates again in place at the corner, at 20, 60, 100, 200 and
+-200 mV (at the search conditions with the codes nominal, the search's three runs are reused). The
+model takes from it f0/VC, the loop delay against slope with the Gm's cubic term divided out, and
+the difference between the two chopper states and the two directions of the input. The fit's old
+input offset turned out to be that timing skew, so the model carries no Gm offset. The gm_offset testbench runs
 the same gmos search on eight mismatch samples per corner, because a nominal circuit has no offset
 to trim.
 
