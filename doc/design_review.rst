@@ -130,8 +130,8 @@ now. Where the run is not built yet, the row says so and the item stands in sign
        latch pair with no contending node, and every encoder run caps the step at 100 ps, one
        setting with no retry.
      - The encoder testbench runs through at every corner (doc/failures.md gives the isolation
-       table). rst is released 50 ns into each run, which saves 5% of a main run and up to 18% of the
-       shorter runs. The main run is over the 12 minute aim (``ci_time``).
+       table). rst is released 50 ns into each run, which cuts the simulated time of a main run by 5% and of the
+       shorter runs by up to 18%. The main run is over the 12 minute aim (``ci_time``).
    * - 16
      - Block benches biased their blocks with an ideal 10 uA and outputs at 0.80 V, which hid an A0
        of 13 and an HD3 1.9 dB from its row at slow_cold.
