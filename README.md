@@ -45,13 +45,13 @@ at the 100 ps step cap. rst is released 50 ns into each run, with the tone at it
 | rst with a 2 mV offset: sign errors, count error (own rows) | 0, at most 1 token | 0, 1 token | | | encoder |
 | two tones: count error (own row) | at most 1 token | 1 token | | | encoder |
 | graze point: count error (own row) | at most 1 token | 2 tokens (missed) | | | encoder |
-| gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 14.8 VC (missed) | 8.27 VC (missed) | 4.75 VC (missed) | gm_offset |
+| gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 14.8 VC (missed) | 8.50 VC (missed) | 4.75 VC (missed) | gm_offset |
 | model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
 
-The comparator offset is the locked row's 30 samples with the extracted comparator (typical in the
-locked row, slow_cold and fast_hot from the same testbench with `--corner`). The gm offset figures
-come from the gm_offset testbench on the integrator's schematic before the comparator was drawn;
-the comparator does not enter that held-output testbench except as a load. The model's SNDR across
+Every figure of this table at typical and every encoder figure came out the same in the CI run
+below. The comparator offset is the locked row's 30 samples with the extracted comparator (typical
+in the locked row, slow_cold and fast_hot from the same testbench with `--corner`). The gm offset
+figures are the worst of the row's 8 samples a corner in the CI run (6 of 24 samples miss). The model's SNDR across
 f0/VC -0.4% to +0.4% is 38.6 to 41.9 dB at typical. Everything open is listed in signoff/pending.
 
 | Trim search result | typical | slow_cold | fast_hot |
@@ -139,12 +139,12 @@ signoff/pending.
 | `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 
 `.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
-in a fresh clone with an empty HOME took 2,042 s on 8 cores and ended SIGNOFF OPEN for the encoder
-and SIGNOFF PASS for the chopper, router and toggle, with the 100 tcltest cases passed and both
-planted faults caught. The encoder testbenches are its longest part. Their CPU time was not
-measured; from the three main runs (3,579 s in all) and the search, calibration and review runs
-(each a fifth to a quarter of a main run in simulated time), we estimate about 140 CPU minutes, so a
-2-core machine needs roughly 80 minutes.
+in a fresh clone with an empty HOME took 2,757 s on 8 cores and ended SIGNOFF OPEN for the encoder
+(only pending items failing) and SIGNOFF PASS for the chopper, router, toggle and comparator, with
+the 110 tcltest cases passed and both planted faults caught. It used 261 CPU minutes (the times of
+its children, which .ci/run prints), so a 2-core machine needs about 131 minutes, over CI's
+120-minute limit (pending as ci_time). The encoder testbenches are its longest part: the three main
+runs alone took 1,918, 1,753 and 1,867 s of analysis on the loaded machine.
 
 ## Files
 
