@@ -48,8 +48,8 @@ at the 100 ps step cap. rst is released 50 ns into each run, with the tone at it
 | gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 14.8 VC (missed) | 8.50 VC (missed) | 4.75 VC (missed) | gm_offset |
 | model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
 
-Every figure of this table at typical and every encoder figure came out the same in the CI run
-below. The comparator offset is the locked row's 30 samples with the extracted comparator (typical
+The encoder figures at every corner and the worst corner of each block row came out the same in the
+CI run below. The comparator offset is the locked row's 30 samples with the extracted comparator (typical
 in the locked row, slow_cold and fast_hot from the same testbench with `--corner`). The gm offset
 figures are the worst of the row's 8 samples a corner in the CI run (6 of 24 samples miss). The model's SNDR across
 f0/VC -0.4% to +0.4% is 38.6 to 41.9 dB at typical. Everything open is listed in signoff/pending.
