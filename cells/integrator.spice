@@ -88,9 +88,9 @@ XMR4 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * integrating capacitors with Rz to vss
 * Rz is placed below C, so the trim switches work near 0 V with full gate drive.
-* The comparators, the loads and the CMFB sense put about 0.46 pF straight on each output. C is
-* 0.48 pF, so Ctot is about 0.94 pF and f0/VC sits near 2.5e8 /Vs at vctrim code 3 (lead deck and
-* dc calibration). The lead that the comparators see is Rz C^2/Ctot, set near the loop delay at
+* The drawn comparators, the loads and the CMFB sense put about 0.50 pF straight on each output.
+* C is 0.48 pF, so Ctot is about 0.98 pF and f0/VC sits near 2.52e8 /Vs at vctrim code 3 (lead deck
+* and dc calibration of the encoder testbench, typical). The lead that the comparators see is Rz C^2/Ctot, set near the loop delay at
 * full-scale slope. The codes must span the loops of the three corners at the search conditions,
 * from the slow process's, whose resistors are the highest, to the fast one's, whose resistors are
 * the lowest against a loop only a little shorter. An on switch leaves about 30 Ohm across its
