@@ -274,7 +274,8 @@ set runs [list gm comparator lead]
 
 # Review cases at typical, each a short run against the model: rst released off the input's peak
 # with a 2 mV input offset, and two tones in phase whose reversals fall inside the hysteresis bands.
-set review [expr {$env(SIGNOFF_CORNER) eq "typical"}]
+# Their rows hold at the typical corner's own 27 C and 1.2 V, so a run moved off them skips the cases.
+set review [expr {$env(SIGNOFF_CORNER) eq "typical" && $env(SIGNOFF_TEMP) == 27 && $vdd == $search_supply}]
 set review_length 2e-6
 set reset_release [expr {$release + 0.1e-6}]
 set reset_dc 0.002

@@ -20,6 +20,22 @@ Continuous Time", PhD thesis, Columbia University, 2017, section 3.3.
  iref --> vcgen (vctrim) --> th, tho, vcm        bias (constant-gm, start-up) --> integrator, comparators
 ```
 
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.08 to 1.32 V, 1.2 V nominal |
+| temperature | -20 to 85 C |
+| input | 400 mVpp differential at full scale, 0.80 V common mode, 50 ohm source on each side |
+| iref | 10 uA into the pin |
+
+The inputs are driven at a common mode of 0.80 V, each side through the 50 ohm source, and every
+figure here was taken there. The chopper passes the common mode straight to the transconductor's
+NMOS gates. iref takes a 10 uA reference current into the pin, and the thresholds and the gmos step
+scale with it. After power-up the integrator's output common mode settles through the slow path of
+its CMFB, which takes far longer than the bias start-up, and tokens are valid only once it has
+settled. rst shorts outp to outn and does not shorten that wait.
+
 ## Results
 
 The figures come from ngspice 45 with the kit's models, through `signoff sim signoff/encoder.toml
