@@ -148,3 +148,8 @@ now. Where the run is not built yet, the row says so and the item stands in sign
      - C sized from the measured Ctot: 0.48 pF, Ctot 0.977 pF with the drawn comparator.
      - Encoder testbench at typical: f0/VC 2.52e8 /Vs at vctrim 3, 791 tokens on the full-scale
        tone.
+   * - 18
+     - At 1.08 V and 85 C tracking misses by up to 4 tokens.
+     - serious
+     - Open. The loop's rate follows the output common mode, which takes microseconds to settle after rst.
+     - Encoder rows at 1.08 V and 85 C.

@@ -49,6 +49,8 @@ at the 100 ps step cap. rst is released 50 ns into each run, with the tone at it
 |---|---|---|---|---|---|
 | tracking: count error | at most 1 token | 1 token | 1 token | 1 token | encoder |
 | token total error | at most 2% | 0.89% (791 and 784) | 0.83% (733 and 727) | 0% (832 and 832) | encoder |
+| tracking at 1.08 V and 85 C, each corner's process and passives (own row) | at most 1 token | 4 tokens (missed) | 4 tokens (missed) | 2 tokens (missed) | encoder |
+| token total at 1.08 V and 85 C (own row) | at most 2% | 0.89% | 0.63% | 0.31% | encoder |
 | SNDR over 2 MHz | at least 36 dB at typical | 38.1 dB | 31.9 dB | 40.7 dB | encoder |
 | power, full-scale input | at most 1000 uW at typical | 827 uW | 530 uW | 1316 uW | encoder |
 | model against transistors | at most 3 dB at typical | 3.7 dB (model 41.9 dB, missed) | 0.2 dB | 1.6 dB | encoder |
@@ -62,10 +64,13 @@ at the 100 ps step cap. rst is released 50 ns into each run, with the tone at it
 | two tones: count error (own row) | at most 1 token | 1 token | | | encoder |
 | graze point: count error (own row) | at most 1 token | 2 tokens (missed) | | | encoder |
 | gm offset after the held gmos trim, 8 samples (own row) | at most 0.5 VC | 14.8 VC (missed) | 8.50 VC (missed) | 4.75 VC (missed) | gm_offset |
-| model SNDR, model DR | 38 dB, 46 dB | not built | not built | not built | model |
+| model SNDR, model DR | 38 dB, 46 dB | 41.9 dB, no DR | 32.1 dB (missed), no DR | 39.2 dB, no DR | encoder (its model), model bench not built |
 
-The encoder figures at every corner and the worst corner of each block row came out the same in the
-CI run below. The comparator offset is the locked row's 30 samples with the extracted comparator (typical
+The encoder figures at every corner and the worst corner of each block row are those of the CI run
+below. The model SNDR is the one that the model inside the encoder testbench prints (model_sndr_db).
+The locked model rows need the model bench, which is not built, so they stand in signoff/pending.
+At 1.08 V and 85 C the running counts part within about 1.5 us of the release of rst, while the
+integrator's output common mode settles (Design failures, Integrator). The comparator offset is the locked row's 30 samples with the extracted comparator (typical
 in the locked row, slow_cold and fast_hot from the same testbench with `--corner`). The gm offset
 figures are the worst of the row's 8 samples a corner in the CI run (6 of 24 samples miss). The model's SNDR across
 f0/VC -0.4% to +0.4% is 38.6 to 41.9 dB at typical. Everything open is listed in signoff/pending.
@@ -98,8 +103,7 @@ f0/VC -0.4% to +0.4% is 38.6 to 41.9 dB at typical. Everything open is listed in
 The drawn cells are DRC clean in the kit's KLayout deck and LVS matched, by `signoff run` on their
 own configurations; their pictures are doc/layout_chopper.png, doc/layout_router.png,
 doc/layout_toggle.png and doc/layout_comparator.png. The toggle's testbench loads it with the drawn chopper and router, as
-the encoder does, so its configuration extracts all three (signoff run, same figures). In the CI run the main runs took 1,203, 1,098 and 1,278 s of analysis at
-typical, slow_cold and fast_hot.
+the encoder does, so its configuration extracts all three (signoff run, same figures).
 
 The comparator's own testbench drives it from an ideal bias current equal to the bias cell's at the
 corner (6.7, 10 and 15.6 uA) and loads it with the drawn toggle. In the comparator testbench
@@ -155,12 +159,13 @@ signoff/pending.
 | `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 
 `.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
-in a fresh clone with an empty HOME took 2,757 s on 8 cores and ended SIGNOFF OPEN for the encoder
+in a fresh clone with an empty HOME took 3,240 s on 8 cores and ended SIGNOFF OPEN for the encoder
 (only pending items failing) and SIGNOFF PASS for the chopper, router, toggle and comparator, with
-the 110 tcltest cases passed and both planted faults caught. It used 261 CPU minutes (the times of
-its children, which .ci/run prints), so a 2-core machine needs about 131 minutes, over CI's
-120-minute limit (pending as ci_time). The encoder testbenches are its longest part: the three main
-runs alone took 1,918, 1,753 and 1,867 s of analysis on the loaded machine.
+the 110 tcltest cases passed and both planted faults caught. It used 371 CPU minutes (the times of
+its children, which .ci/run prints), so a 2-core machine needs about 186 minutes, over CI's
+120-minute limit (pending as ci_time). The encoder testbenches are its longest part: the main runs
+took 2,401, 2,316 and 2,443 s of analysis at the locked corners and 1,535, 1,492 and 1,432 s at
+1.08 V and 85 C on the loaded machine.
 
 ## Files
 
