@@ -69,12 +69,12 @@ at the 100 ps step cap. rst is released 50 ns into each run, with the tone at it
 The encoder figures at every corner and the worst corner of each block row are those of the CI run
 below. The model SNDR is the one that the model inside the encoder testbench prints (model_sndr_db).
 The locked model rows need the model bench, which is not built, so they stand in signoff/pending. At
-1.08 V and 85 C the running counts part within about 1.5 us of the release of rst, while the
-integrator's output common mode settles (Design failures, Integrator). The comparator offset is the
-locked row's 30 samples with the extracted comparator (typical in the locked row, slow_cold and
-fast_hot from the same testbench with `--corner`). The gm offset figures are the worst of the row's
-8 samples a corner in the CI run (6 of 24 samples miss). The model's SNDR across f0/VC -0.4% to
-+0.4% is 38.6 to 41.9 dB at typical. Everything open is listed in signoff/pending.
+1.08 V and 85 C most of the gap between the running counts builds within 1.5 us of the release of
+rst, while the integrator's output common mode settles (Design failures, Integrator). The comparator
+offset is the locked row's 30 samples with the extracted comparator (typical in the locked row,
+slow_cold and fast_hot from the same testbench with `--corner`). The gm offset figures are the worst
+of the row's 8 samples a corner in the CI run (6 of 24 samples miss). The model's SNDR across f0/VC
+-0.4% to +0.4% is 38.6 to 41.9 dB at typical. Everything open is listed in signoff/pending.
 
 | Trim search result | typical | slow_cold | fast_hot |
 |---|---|---|---|
