@@ -68,7 +68,7 @@ The third cell went through the encoder testbench at all six conditions. At 1.08
 
 The slow-process run of the third cell shows that A0 is not the whole cause. With A0 at 87.5 the counts still part by 4 tokens, and the gap builds up within the first 1.25 us after rst is released and then stays at 2 to 3 tokens for the rest of the record. Over the first 0.3 us its tokens come 7.21 ns apart against 7.40 to 7.51 ns at the same phase of later periods, while the model's stay at 7.49 to 7.55 ns. In the present cell's CI runs at 1.08 V and 85 C, sampled every 0.5 us, the gap reaches 2 of its 3 tokens by 1.5 us with typical transistors, 3 by 1.5 us with slow ones, and 1 by 1 us with fast ones, which add one more by 4 us. Hand runs of the encoder's main deck over the first 2 us, saving the integrator's nodes, show the same start with the present cell at typical, 1.08 V and 85 C (codes 3, 2, 0): its first tokens come 8.58 ns apart against 8.92 ns at the next peak of the tone. In both runs the output common mode sits 6 to 7.5 mV under vcm for the first 0.5 us after the release and then rings back through the CMFB's slow path (cmi) with a period of about 1.4 us, +6.7 mV at 1 us and -2.6 mV at 1.5 us with the present cell. The dc calibration run at 200 mV of the third cell shows the same start without a tone: at slow process, 1.08 V and 85 C the period of a token pair grows from 12.56 to 13.01 ns over the first 1.1 us after the release and then holds, with fast transistors it moves by 1.2%, and at typical, 1.08 V and 85 C and at the three locked corners it holds within 0.4% from the first 0.15 us. The present cell's own runs at 200 mV (CI run of this tree, 1.08 V and 85 C) show a larger start: the period grows by 2.8%, 6.4% and 0.7% over the 1.5 us run with typical, slow and fast transistors, and with slow ones it is still growing at the end. The fit and the model take one rate for the whole run, so they carry neither the start nor its effect on the record. A short deck confirmed the cause at typical, 1.08 V and 85 C: the CI run's 200 mV calibration deck of the present cell, once as it is and once with the CMFB's slow-path node cmi held at its reset value by a voltage source (a diagnostic change only). As it is, the output common mode leaves reset 6 mV under vcm, the slow path pulls it to +1.9 mV by 1.2 us, and the pair period follows from 15.02 to 15.45 ns, about 0.37% a mV. With cmi held the common mode stays 4.8 to 5.8 mV under vcm and the period holds within 0.25% (15.04 to 15.08 ns). So the running loop moves the output common mode away from where rst leaves it, the slow path settles it over about 1.5 us, and at 1.08 V and 85 C the loop's rate follows the common mode. A smaller XCI only makes the slow path ring harder. With 0.5 and 0.25 pF in the same deck the common mode overshoots to +2.5 and +3.4 mV by 0.6 us and swings back to -2.3 and -3.6 mV, with a period near 0.9 us at 0.25 pF, and the period follows it, while the cmfb testbench still gives 78.5 and 78.8 deg at typical. That phase margin is taken at the fast loop's 10 MHz crossover and does not see the slow path's damping. A rppd of about 230 kOhm in series with XCI, in the same deck, damps it: the common mode settles within 0.4 mV of vcm by 0.8 us with no swing back, and the period holds from 0.65 us on. It still starts 6 mV low and 2% fast, so it shortens the start but does not remove it, and it was not run through the encoder testbench or the cmfb testbench. Not fixed: the tracking row stands in signoff/pending. The mend has to make the rate insensitive to the output common mode at that headroom, or keep the common mode where the running loop needs it through rst, or settle it faster, and the cell must then be checked at all six conditions of the encoder testbench.
 
-A fourth try went at the loads. Operating points of the gm testbench's circuit show the fixed loads XMPF1 and XMPF2 near triode at 1.08 V and 85 C: 24, 46 and 65 mV from their saturation voltage with slow, typical and fast transistors, against 155 mV at typical and 93 mV at slow_cold, because the constant-gm bias raises their current by 20 to 40% there while vdd - vcm falls to 0.30 to 0.37 V. Their drain capacitance then follows the output common mode: ac runs of the same circuit with the CMFB's reference moved by -8 to +8 mV give 4.5 and 3.0 fF a mV on about 1.1 pF per output with slow and typical transistors, against 0.03 fF a mV at typical. That is the 0.4% a mV by which the rate followed the common mode, and the comparators add under 0.1% a mV (comparator delay 0.5 to 3 ps a mV in a deck of the comparator with its bias cell and vcgen). Holding the cross pair's tail gate through the release changed nothing (calibration deck at typical, 1.08 V, 85 C). The cell tried: loads, feeds, diode and cross tail three times as wide at the same length (204u/8u loads), a 230 kOhm rppd in series with XCI, a cross-pair tail of 0.3 uA in place of 0.4 uA so that the outputs do not latch at typical, and C cut to 0.39 pF with Rz 1.52 times longer so that Ctot (0.976 pF) and the lead (1.77 ns at rztrim 2, typical) stay where they were. A0 came out 337, 278 and 137 at the locked corners, 55, 50 and 49 at 1.08 V and 85 C, HD3 -52.5 dBc at worst and the CMFB phase margin 76.8 deg at worst (gm and cmfb testbenches), and the outputs still rest about 250 mV apart at 1.32 V and -20 C. The 200 mV calibration runs at 1.08 V and 85 C drift by 0.6, 2.0 and -0.1% over 1.5 us against 2.8, 6.4 and 0.7%. Through the encoder testbench (trims searched and held as in CI, codes 3, 2, 0; 1, 1, 0; 6, 3, 0) it gave 1, 2 and 1 tokens at 1.08 V and 85 C, but 3 tokens and an SNDR of 27.8 dB at slow_cold, 2 tokens at fast_hot, and 2 tokens at typical, 1.32 V and -20 C, where the present cell gives 1. The typical run was stopped before its end. An earlier version of the same cell, with C and Rz unchanged, gave Ctot 1.07 to 1.18 pF, moved vctrim to its bottom code at slow_cold and rztrim to its top at fast_hot, and gave 2 tokens at slow_cold and fast_hot. Not adopted: the loads' extra drain area moves every loop, and the locked corners' tracking, which held on a narrow plateau, does not survive it. The cause stands as found; a mend needs load headroom at 1.08 V and 85 C without the drain area, for instance a bias for the loads that does not rise with temperature, and then the whole encoder testbench at the nine conditions.
+A fourth try went at the loads. Operating points of the gm testbench's circuit show the fixed loads XMPF1 and XMPF2 near triode at 1.08 V and 85 C: 24, 46 and 65 mV from their saturation voltage with slow, typical and fast transistors, against 155 mV at typical and 93 mV at slow_cold, because the constant-gm bias raises their current by 20 to 40% there while vdd - vcm falls to 0.30 to 0.37 V. Their drain capacitance then follows the output common mode: ac runs of the same circuit with the CMFB's reference moved by -8 to +8 mV give 4.5 and 3.0 fF a mV on about 1.1 pF per output with slow and typical transistors, against 0.03 fF a mV at typical. That is the 0.4% a mV by which the rate followed the common mode, and the comparators add under 0.1% a mV (comparator delay 0.5 to 3 ps a mV in a deck of the comparator with its bias cell and vcgen). Holding the cross pair's tail gate through the release changed nothing (calibration deck at typical, 1.08 V, 85 C). The cell tried: loads, feeds, diode and cross tail three times as wide at the same length (204u/8u loads), a 230 kOhm rppd in series with XCI, a cross-pair tail of 0.3 uA in place of 0.4 uA so that the outputs do not latch at typical, and C cut to 0.39 pF with Rz 1.52 times longer so that Ctot (0.976 pF) and the lead (1.77 ns at rztrim 2, typical) stay where they were. A0 came out 337, 278 and 137 at the locked corners, 55, 50 and 49 at 1.08 V and 85 C, HD3 -52.5 dBc at worst and the CMFB phase margin 76.8 deg at worst (gm and cmfb testbenches), and at 1.32 V and -20 C the conductance at balance stays negative (-0.29 to -0.32 uS with the outputs' difference forced by a source), so the outputs still latch apart at rest there. The 200 mV calibration runs at 1.08 V and 85 C drift by 0.6, 2.0 and -0.1% over 1.5 us against 2.8, 6.4 and 0.7%. Through the encoder testbench (trims searched and held as in CI, codes 3, 2, 0; 1, 1, 0; 6, 3, 0) it gave 1, 2 and 1 tokens at 1.08 V and 85 C, but 3 tokens and an SNDR of 27.8 dB at slow_cold, 2 tokens at fast_hot, and 2 tokens at typical, 1.32 V and -20 C, where the present cell gives 1. The typical run was stopped before its end. An earlier version of the same cell, with C and Rz unchanged, gave Ctot 1.07 to 1.18 pF, moved vctrim to its bottom code at slow_cold and rztrim to its top at fast_hot, and gave 2 tokens at slow_cold and fast_hot. Not adopted: the loads' extra drain area moves every loop, and the locked corners' tracking, which held on a narrow plateau, does not survive it. The cause stands as found; a mend needs load headroom at 1.08 V and 85 C without the drain area, for instance a bias for the loads that does not rise with temperature, and then the whole encoder testbench at the nine conditions.
 
 **The gmos code held from 27 C does not hold at the corner.** The DAC units mirror ib, which the bias cell makes close to proportional to absolute temperature. From 27 C and 1.2 V to the corner's own temperature and supply, bit 4 grows by 22 to 24% at fast_hot and shrinks by 13 to 14% at slow_cold, while the offset current itself moves by only -9 to +24 nA at fast_hot and -8 to +5 nA at slow_cold (a drift deck made from the gm_offset testbench, 8 samples a corner). A code that cancels 250 nA at 27 C therefore leaves about 55 nA at fast_hot. The step is too coarse as well. A residual of 0.5 VC needs the held offset current within 0.5 VC Gm/A0, which is 3.7, 7.9 and 10.6 nA at typical, slow_cold and fast_hot with the present A0, against half a step of 14 to 19 nA. Typical alone, with no drift, reaches 2.64 (typical sample 7, code 3). The offset sigma is 106 to 135 nA at 27 C (gm_offset testbench). With mismatch switched off (mm_ok=0) on every integrator device but one group, typical gives the split below (8 samples each, the same drift deck). The other cells add nothing measurable.
 
