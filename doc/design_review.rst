@@ -151,5 +151,6 @@ now. Where the run is not built yet, the row says so and the item stands in sign
    * - 18
      - At 1.08 V and 85 C tracking misses by up to 4 tokens.
      - serious
-     - Open. The loop's rate follows the output common mode, which takes microseconds to settle after rst.
+     - Open, out of reach in this cell after five tries. The loop's rate follows the output common
+       mode, which takes microseconds to settle after rst.
      - Encoder rows at 1.08 V and 85 C.

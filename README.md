@@ -70,7 +70,8 @@ The encoder figures at every corner and the worst corner of each block row are t
 below. The model SNDR is the one that the model inside the encoder testbench prints (model_sndr_db).
 The locked model rows need the model bench, which is not built, so they stand in signoff/pending. At
 1.08 V and 85 C most of the gap between the running counts builds within 1.5 us of the release of
-rst, while the integrator's output common mode settles (Design failures, Integrator). The comparator
+rst, while the integrator's output common mode settles, and after five tries that row stands as out
+of reach in this cell (Design failures, Integrator). The comparator
 offset is the locked row's 30 samples with the extracted comparator (typical in the locked row,
 slow_cold and fast_hot from the same testbench with `--corner`). The gm offset figures are the worst
 of the row's 8 samples a corner in the CI run (6 of 24 samples miss). The model's SNDR across f0/VC

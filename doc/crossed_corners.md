@@ -69,7 +69,11 @@ pair's own gm moves little. Along the locked corners a low supply always comes w
 temperature, so one pair size suits all three. At 1.32 V and -20 C the pair over-cancels, and the
 outputs latch apart at rest with typical, slow and fast transistors (about 250 mV apart). At
 1.08 V and 85 C A0 falls to about 10 to 17 with all three. The encoder's tracking row at 1.08 V and
-85 C misses (signoff/pending). The encoder was not run at 1.32 V and -20 C. Design failures,
+85 C misses (signoff/pending), and after five tries it stands as out of reach in this cell. At
+1.32 V and -20 C the encoder testbench gives 1 token with typical transistors (857 tokens against
+the model's 858, a run of this tree outside CI). With slow transistors it stops there, because the
+gm testbench's A0 is -107 and the model takes only a positive A0 (a run of the fifth try's cell,
+whose only change, a resistor in series with XCI, leaves the dc operating point as it is). Design failures,
 Integrator, gives the cells that were tried, and the runs that show the miss comes from the output
 common mode, which settles for microseconds after rst while the loop's rate follows it.
 
