@@ -161,13 +161,14 @@ signoff/pending.
 | `make stop-cut` | the short deck behind the notes on the timestep failures (doc/failures.md) |
 
 `.ci/run` installs what it uses, calls `make test` and prints signoff/pending. A CI run of this tree
-in a fresh clone with an empty HOME took 2,621 s on 8 cores and ended SIGNOFF OPEN for the encoder
-(only pending items failing) and SIGNOFF PASS for the chopper, router, toggle and comparator, with
-the 110 tcltest cases passed and both planted faults caught. It used 312 CPU minutes (the times of
-its children, which .ci/run prints), so a 2-core machine needs about 156 minutes, over CI's
-120-minute limit (pending as ci_time). The encoder testbenches are its longest part: the main runs
-took 1,971, 1,906 and 1,979 s of analysis at the locked corners and 1,237, 1,203 and 1,178 s at
-1.08 V and 85 C on the loaded machine.
+in a fresh clone with an empty HOME, held to 2 of the machine's 8 CPUs by taskset, took 7,378 s and
+ended SIGNOFF OPEN for the encoder (only pending items failing) and SIGNOFF PASS for the chopper,
+router, toggle and comparator, with the 110 tcltest cases passed and both planted faults caught. It
+used 236 CPU minutes (the times of its children, which .ci/run prints), over the 150-minute budget,
+and its 123 minutes are 3 minutes over CI's 120-minute limit on a 2-core machine (pending as
+ci_time). The encoder testbench takes 7,257 s of it, two conditions at a time: the main runs took
+1,710, 2,612 and 1,300 s of analysis at the locked corners and 1,600, 1,234 and 990 s at 1.08 V and
+85 C.
 
 ## Files
 
