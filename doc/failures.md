@@ -70,9 +70,9 @@ The slow-process run of the third cell shows that A0 is not the whole cause. Wit
 
 A fourth try went at the loads. Operating points of the gm testbench's circuit show the fixed loads XMPF1 and XMPF2 near triode at 1.08 V and 85 C: 24, 46 and 65 mV from their saturation voltage with slow, typical and fast transistors, against 155 mV at typical and 93 mV at slow_cold, because the constant-gm bias raises their current by 20 to 40% there while vdd - vcm falls to 0.30 to 0.37 V. Their drain capacitance then follows the output common mode: ac runs of the same circuit with the CMFB's reference moved by -8 to +8 mV give 4.5 and 3.0 fF a mV on about 1.1 pF per output with slow and typical transistors, against 0.03 fF a mV at typical. That is the 0.4% a mV by which the rate followed the common mode, and the comparators add under 0.1% a mV (comparator delay 0.5 to 3 ps a mV in a deck of the comparator with its bias cell and vcgen). Holding the cross pair's tail gate through the release changed nothing (calibration deck at typical, 1.08 V, 85 C). The cell tried: loads, feeds, diode and cross tail three times as wide at the same length (204u/8u loads), a 230 kOhm rppd in series with XCI, a cross-pair tail of 0.3 uA in place of 0.4 uA so that the outputs do not latch at typical, and C cut to 0.39 pF with Rz 1.52 times longer so that Ctot (0.976 pF) and the lead (1.77 ns at rztrim 2, typical) stay where they were. A0 came out 337, 278 and 137 at the locked corners, 55, 50 and 49 at 1.08 V and 85 C, HD3 -52.5 dBc at worst and the CMFB phase margin 76.8 deg at worst (gm and cmfb testbenches), and at 1.32 V and -20 C the conductance at balance stays negative (-0.29 to -0.32 uS with the outputs' difference forced by a source), so the outputs still latch apart at rest there. The 200 mV calibration runs at 1.08 V and 85 C drift by 0.6, 2.0 and -0.1% over 1.5 us against 2.8, 6.4 and 0.7%. Through the encoder testbench (trims searched and held as in CI, codes 3, 2, 0; 1, 1, 0; 6, 3, 0) it gave 1, 2 and 1 tokens at 1.08 V and 85 C, but 3 tokens and an SNDR of 27.8 dB at slow_cold, 2 tokens at fast_hot, and 2 tokens at typical, 1.32 V and -20 C, where the present cell gives 1. The typical run was stopped before its end. An earlier version of the same cell, with C and Rz unchanged, gave Ctot 1.07 to 1.18 pF, moved vctrim to its bottom code at slow_cold and rztrim to its top at fast_hot, and gave 2 tokens at slow_cold and fast_hot. Not adopted: the loads' extra drain area moves every loop, and the locked corners' tracking, which held on a narrow plateau, does not survive it. The cause stands as found; a mend needs load headroom at 1.08 V and 85 C without the drain area, for instance a bias for the loads that does not rise with temperature, and then the whole encoder testbench at the nine conditions.
 
-A fifth try damped the slow path alone, on the present cell: a rppd of about 230 kOhm in series with XCI, which puts a zero near 0.7 MHz in the slow path. The CMFB phase margin came out 78.5, 81.3 and 76.9 deg at the locked corners and 90.0, 99.9 and 84.6 deg at 1.08 V and 85 C, and the planted fault that removes the compensation still fails every corner (cmfb testbench, -54, -62 and -32 deg). The 200 mV calibration runs at 1.08 V and 85 C drift by 1.5, 4.5 and 0.5% over 1.5 us, against 2.8, 6.4 and 0.7%, and the common mode still leaves rst about 6 mV low. Through the encoder testbench (codes 3, 2, 0; 1, 1, 0; 6, 3, 0, held as in CI) it gave 2, 4 and 2 tokens at 1.08 V and 85 C, 1 token at slow_cold and at fast_hot with their figures unchanged (SNDR 31.9 and 40.5 dB), and 3 tokens at typical, 1.32 V and -20 C, where the present cell gives 1 in the same testbench. There the transistors gave 859 tokens against the present cell's 857, but the model's lead and token delay moved (2.934 to 2.858 ns and 4.147 to 4.067 ns) and put the model on a graze: its largest u reached the overflow level (102.0 mV against 40.9 mV) and its SNDR fell to 40.3 dB, against 43.1 to 44.4 dB at f0/VC 0.2 and 0.4% either side. At typical the testbench stopped at its graze case: the calibration and the lead came out as before (f0/VC 2.523e8 /Vs, loop less lead 64, 59, 6, 104 and 103 ps, lead 1.779 ns), but the model's overflow comparator acted nowhere within 3% of full scale, where it acts at x1.002 with the present cell. A hand run of that folder's main deck against the model it had written gave 1 token, 0.89% and 38.1 dB, as the present cell does. Not adopted: the row still misses with slow and fast transistors, and the typical testbench would stop at its graze case.
+A fifth try damped the slow path alone, on the present cell: a rppd of about 230 kOhm in series with XCI, which puts a zero near 0.7 MHz in the slow path. The CMFB phase margin came out 78.5, 81.3 and 76.9 deg at the locked corners and 90.0, 99.9 and 84.6 deg at 1.08 V and 85 C, and the planted fault that removes the compensation still fails every corner (cmfb testbench, -54, -62 and -32 deg). The 200 mV calibration runs at 1.08 V and 85 C drift by 1.5, 4.5 and 0.5% over 1.5 us, against 2.8, 6.4 and 0.7%, and the common mode still leaves rst about 6 mV low. Through the encoder testbench (codes 3, 2, 0; 1, 1, 0; 6, 3, 0, held as in CI) it gave 2, 4 and 2 tokens at 1.08 V and 85 C, 1 token at slow_cold and at fast_hot, with SNDR 31.9 and 40.5 dB against 31.9 and 40.7 dB for the present cell (CI run of this tree), and 3 tokens at typical, 1.32 V and -20 C, where the present cell gives 1 in the same testbench. There the transistors gave 859 tokens against the present cell's 857, but the model's lead and token delay moved (2.934 to 2.858 ns and 4.147 to 4.067 ns) and put the model on a graze: its largest u came within 0.1 mV of the overflow level (102.0 mV against a vco of 102.1 mV, and 40.9 mV with the present cell) and its SNDR fell to 40.3 dB, against 43.2 to 44.4 dB at f0/VC 0.2 and 0.4% either side. At typical the testbench stopped at its graze case: the calibration and the lead came out as before (f0/VC 2.523e8 /Vs, loop less lead 64, 59, 6, 104 and 103 ps, lead 1.779 ns), but the model's overflow comparator acted nowhere within 3% of full scale, where it acts at x1.002 with the present cell. A hand run of that folder's main deck against the model it had written gave 1 token, 0.89% and 38.1 dB, as the present cell does. Not adopted: the row still misses with slow and fast transistors, and the typical testbench would stop at its graze case.
 
-Why the row is out of reach in this cell. The gap builds while the output common mode settles after rst, and the loop's rate follows the common mode only because the fixed loads run within 24 to 65 mV of triode at 1.08 V and 85 C, where vdd - vcm is 0.30 to 0.37 V and their saturation voltage is near 0.31 V. A margin of 100 mV there needs a saturation voltage near 0.2 V, so (0.31 / 0.2)^2, about 2.4 times the W/L at the same current. At L = 8 um that is the drain area of the fourth try, which moved every loop and broke tracking at the locked corners. At a shorter L the loads' drain conductance grows as 1/L, and the cross pair, which already over-cancels at 1.32 V and -20 C and under-cancels at 1.08 V and 85 C, would have to cancel twice as much. Damping the slow path only shortens the start (this try), and a slower one would spread it over the record. The row stands in signoff/pending as unmet, with 4, 4 and 2 tokens for the cell in the tree and 1, 2 and 1 as the best that a tried cell gave.
+Why the row is out of reach in this cell. The gap builds while the output common mode settles after rst, and the loop's rate follows the common mode only because the fixed loads run within 24 to 65 mV of triode at 1.08 V and 85 C, where vdd - vcm is 0.30 to 0.37 V and their saturation voltage is 0.28 to 0.31 V. A margin of 100 mV there needs a saturation voltage near 0.2 V, so up to (0.31 / 0.2)^2, about 2.4 times the W/L at the same current. At L = 8 um that is the drain area of the fourth try, which moved every loop and broke tracking at the locked corners. At a shorter L the loads' drain conductance grows as 1/L, and the cross pair, which already over-cancels at 1.32 V and -20 C and under-cancels at 1.08 V and 85 C, would have to cancel twice as much. Damping the slow path only shortens the start (this try); a slower slow path, not tried, would by the same account spread the drift over the record. The row stands in signoff/pending as unmet, with 4, 4 and 2 tokens for the cell in the tree and 1, 2 and 1 as the best that a tried cell gave.
 
 **The gmos code held from 27 C does not hold at the corner.** The DAC units mirror ib, which the bias cell makes close to proportional to absolute temperature. From 27 C and 1.2 V to the corner's own temperature and supply, bit 4 grows by 22 to 24% at fast_hot and shrinks by 13 to 14% at slow_cold, while the offset current itself moves by only -9 to +24 nA at fast_hot and -8 to +5 nA at slow_cold (a drift deck made from the gm_offset testbench, 8 samples a corner). A code that cancels 250 nA at 27 C therefore leaves about 55 nA at fast_hot. The step is too coarse as well. A residual of 0.5 VC needs the held offset current within 0.5 VC Gm/A0, which is 3.7, 7.9 and 10.6 nA at typical, slow_cold and fast_hot with the present A0, against half a step of 14 to 19 nA. Typical alone, with no drift, reaches 2.64 (typical sample 7, code 3). The offset sigma is 106 to 135 nA at 27 C (gm_offset testbench). With mismatch switched off (mm_ok=0) on every integrator device but one group, typical gives the split below (8 samples each, the same drift deck). The other cells add nothing measurable.
 
